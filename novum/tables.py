@@ -162,6 +162,8 @@ def build(device: str, entry: dict, folder: Path, lengths_um: list[float] | None
 
     sign = -1 if device.startswith("p") else 1
     sweeps = [read_sweep(work / f"sweep{i}.txt", sign, vgs, vds) for i in range(len(lengths_um))]
+    for index in range(len(lengths_um)):
+        (work / f"sweep{index}.txt").unlink()
     arrays = {}
     for key, parts in KEYS.items():
         value = np.stack([sum(s[q] for q in parts) for s in sweeps])
