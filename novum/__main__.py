@@ -1,0 +1,5 @@
+import sys
+
+from novum.cli import main
+
+sys.exit(main())

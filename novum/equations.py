@@ -1,0 +1,106 @@
+"""Sizing equations of the sample-and-hold and its bias.
+
+Each function is one relation, in SI units unless its name says otherwise.
+The procedure that chains them over the corner tables is novum.sizing.
+"""
+
+from __future__ import annotations
+
+import math
+
+
+def input_slope(low: float, high: float, frequency: float) -> float:
+    """Largest slope of a sine between low and high, in V/s."""
+    if not high > low or not frequency > 0:
+        raise ValueError(f"sine from {low} to {high} V at {frequency} Hz")
+    return math.pi * frequency * (high - low)
+
+
+def lag_time(lag: float, slope: float) -> float:
+    """Time constant that lags a ramp of the given slope by lag volts."""
+    if not lag > 0 or not slope > 0:
+        raise ValueError(f"lag {lag} V at slope {slope} V/s")
+    return lag / slope
+
+
+def tracking_gm(miller: float, loop_time: float) -> float:
+    """Input-pair gm that gives a unity-feedback Miller OTA the loop time constant Cc/gm."""
+    if not miller > 0 or not loop_time > 0:
+        raise ValueError(f"Cc {miller} F, time constant {loop_time} s")
+    return miller / loop_time
+
+
+def hold_capacitor(injection: float, kick: float, leakage: float, hold_time: float,
+                   injection_allocation: float, kick_allocation: float,
+                   droop_allocation: float) -> tuple[float, str]:
+    """Smallest hold capacitance that meets all three allocations, and the one that sets it."""
+    if min(injection_allocation, kick_allocation, droop_allocation, hold_time) <= 0:
+        raise ValueError("allocations and hold time must be positive")
+    if min(injection, kick, leakage) < 0:
+        raise ValueError("charges and leakage are magnitudes")
+    needs = {
+        "injection": injection / injection_allocation,
+        "kick": kick / kick_allocation,
+        "droop": leakage * hold_time / droop_allocation,
+    }
+    limiting = max(needs, key=needs.get)
+    return needs[limiting], limiting
+
+
+def switch_charge(channel: float, overlap: float, swing: float) -> float:
+    """Charge that one switch device leaves on the hold node when it opens.
+
+    Half the channel charge goes to each side, and the overlap capacitance
+    carries the whole gate swing.
+    """
+    return 0.5 * channel + overlap * swing
+
+
+def on_width(resistance: float, conductance_per_width: float) -> float:
+    """Width in um of a switch whose on-conductance per um is given."""
+    if not resistance > 0 or not conductance_per_width > 0:
+        raise ValueError(f"resistance {resistance}, conductance per um {conductance_per_width}")
+    return 1.0 / (resistance * conductance_per_width)
+
+
+def droop(leakage: float, hold_time: float, capacitance: float) -> float:
+    if not capacitance > 0:
+        raise ValueError(f"capacitance {capacitance}")
+    return leakage * hold_time / capacitance
+
+
+def second_stage_width(mirror_width: float, mirror_current_density: float,
+                       second_current: float) -> float:
+    """Width of the second-stage PMOS that runs second_current at the mirror's VSG.
+
+    mirror_current_density is the ID/W (A/um) of that PMOS, at its own length
+    and drain voltage, at the mirror's VSG. With the mirror drains at the same
+    voltage the buffer has no systematic offset.
+    """
+    if min(mirror_width, mirror_current_density, second_current) <= 0:
+        raise ValueError("widths and currents must be positive")
+    return second_current / mirror_current_density
+
+
+def phase_margin_gm(pair_gm: float, load: float, miller: float, ratio: float = 2.2) -> float:
+    """Second-stage gm that puts its pole ratio times above the unity-gain frequency."""
+    if min(pair_gm, load, miller, ratio) <= 0:
+        raise ValueError("gm, capacitances and ratio must be positive")
+    return ratio * pair_gm * load / miller
+
+
+def bias_resistance(supply: float, diode_vgs: float, current: float) -> float:
+    """Resistor from the supply to the diode-connected NMOS for the given current."""
+    if not supply > diode_vgs or not current > 0:
+        raise ValueError(f"supply {supply} V, diode {diode_vgs} V, current {current} A")
+    return (supply - diode_vgs) / current
+
+
+def mim_side(capacitance: float, density: float, width_term: float) -> float:
+    """Side in um of a square cap_mim_m3_1 of the given capacitance.
+
+    The kit's model takes C = density * (w + dw) * (l + dw).
+    """
+    if not capacitance > 0 or not density > 0:
+        raise ValueError(f"capacitance {capacitance}, density {density}")
+    return math.sqrt(capacitance / density) - width_term

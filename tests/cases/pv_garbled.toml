@@ -1,0 +1,3 @@
+name = "garbled"
+voc = 1.2
+k = [
