@@ -4,7 +4,7 @@ CELLS := focv_bias focv_sample_hold
 BENCHES := tb_sample
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views netlists gds test signoff clean
+.PHONY: all views netlists gds test signoff clean commit-views
 
 all: netlists gds
 
@@ -37,3 +37,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+commit-views: $(VIEWS)/sizes.json
+	cp $(VIEWS)/xschem/*.sch $(VIEWS)/xschem/*.sym xschem/
+	cp $(VIEWS)/magic/*.tcl magic/
