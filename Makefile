@@ -2,13 +2,13 @@ PYTHON ?= python3
 VIEWS := build/views
 CELLS := focv_bias focv_sample_hold
 BENCHES := tb_sample
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all views netlists gds test signoff clean commit-views
 
 all: netlists gds
 
 include mk/tables.mk
+include mk/layout.mk
 
 views: $(VIEWS)/sizes.json
 
@@ -22,12 +22,6 @@ build/netlist/%.spice: $(VIEWS)/sizes.json
 	$(PYTHON) -m novum.schematic --output build/netlist $(VIEWS)/xschem/$*.sch
 
 gds: $(patsubst %,build/gds/%.gds,$(CELLS))
-
-build/gds/%.gds: $(VIEWS)/sizes.json magic/novum.tcl
-	@mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/magic/$*.tcl < /dev/null > build/gds/$*.log 2>&1 \
-		|| { tail -20 build/gds/$*.log; exit 1; }
-	@test -s $@ || { tail -20 build/gds/$*.log; echo "no GDS for $*"; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q

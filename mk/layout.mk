@@ -1,4 +1,4 @@
-# Magic layout: magic/CELL.tcl gives build/gds/CELL.gds, with the Magic log beside it
+# Magic layout: build/views/magic/CELL.tcl gives build/gds/CELL.gds, with the Magic log beside it
 
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,8 +14,10 @@ define magic_gds
 	@test -s $@ || { tail -n 20 $(basename $@).log; echo "$<: no GDS, see $(basename $@).log"; exit 1; }
 endef
 
-build/gds/%.gds: magic/%.tcl magic/novum.tcl
+build/gds/focv_%.gds: $(VIEWS)/magic/focv_%.tcl magic/novum.tcl
 	$(magic_gds)
+
+$(VIEWS)/magic/%.tcl: $(VIEWS)/sizes.json ;
 
 # writer test cells
 build/layout_cases/stamp: tests/cases/layout_cells.py novum/layout.py novum/circuit.py

@@ -49,6 +49,7 @@ MILLER_SHARE = 0.5
 HEADROOM = 0.1
 RESISTOR_W, RESISTOR_MAX_L = 0.35, 30.0
 SWITCH_VDS = 0.05
+FINGER_MAX = 5.0
 
 
 class SizingError(ValueError):
@@ -334,7 +335,8 @@ def size(pv_path: Path, limits: Path = LIMITS, tables: Path = TABLES) -> Result:
     unit_l = kit.unit_length(resistance / units, RESISTOR_W)
 
     def mos(w, l):
-        return MOS(round(w, 2), l)
+        fingers = math.ceil(w / FINGER_MAX - 1e-9)
+        return MOS(round(w / fingers, 2) * fingers, l, fingers)
 
     sizes = Sizes(
         bias_units=units, bias_unit_l=round(unit_l, 2), bias_diode=MOS(DIODE_W, BIAS_L),

@@ -201,8 +201,8 @@ def test_cycle_splits_a_net_into_two_tracks():
 
 @pytest.mark.slow
 def test_magic_builds_the_inverter_chain(tmp_path):
-    if shutil.which("magic") is None or "PDK_ROOT" not in os.environ:
-        pytest.skip("Magic or PDK_ROOT is not available")
+    assert shutil.which("magic"), "Magic is not on PATH"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
     cell = layout_cells.inverter_chain()
     cell.name = "test_layout_inv_chain"
     path = write_tcl(cell, tmp_path / f"{cell.name}.tcl")

@@ -1,0 +1,191 @@
+Sample-and-hold and bias
+========================
+
+focv_sample_hold copies the divider tap VIN onto the hold capacitor while CLK is high and
+holds it on VSAH while CLK is low. It contains the buffer focv_buffer, the transmission
+gate MG, the cap_mim_m3_1 hold capacitor CH, the tail power-down switch MT, the park switch
+MK that holds the buffer output at VIN during hold, and its own phase drivers. focv_bias
+gives the bias line NBIAS to every amplifier.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - direction
+     - function
+   * - focv_sample_hold
+     - VPV
+     - supply
+     - PV node, 1.15 V to 1.25 V
+   * -
+     - CLK
+     - input
+     - sample when high, hold when low
+   * -
+     - PD_EN
+     - input
+     - high cuts the buffer tails during hold; low keeps them on
+   * -
+     - VIN
+     - input
+     - voltage to be sampled (the divider tap)
+   * -
+     - NBIAS
+     - input
+     - gate bias of the NMOS tails, from focv_bias
+   * -
+     - VSAH
+     - output
+     - hold capacitor
+   * -
+     - VSS
+     - ground
+     - ground and substrate
+   * - focv_bias
+     - VPV, VSS
+     - supply
+     -
+   * -
+     - NBIAS
+     - output
+     - gate of the diode-connected nfet_01v8 fed by the resistor from VPV
+
+The buffer output is labelled bout in the layout so that testbenches can probe it.
+
+Circuit
+-------
+
+focv_bias is a chain of res_xhigh_po_0p35 units from VPV into a diode-connected nfet_01v8
+(W 1 L 4). Every tail in the controller is one or more copies of that diode, so the
+currents follow the reference.
+
+focv_buffer is a two-stage Miller OTA in unity feedback. The nfet_01v8_lvt pair M1 and M2
+drives the pfet_01v8_lvt mirror M3 and M4, and the feedback enters on the diode side (M1),
+so that the pfet_01v8_lvt common-source stage M6 inverts once around the loop. M5 and the
+second-stage sink M7 are nfet_01v8 copies of the bias diode. The Miller capacitor CC is a
+cap_mim_m3_1 from the first-stage output to the buffer output. When the tails are cut, the
+pull-up M8 (pfet_01v8_lvt, L 1 um) takes the gate of M6 to VPV, because a floating gate
+let M6 drive the parked output up to about 1.1 V and fight the park switch.
+
+The power-down acts on the tail gates, as the plan asks. The local tail gate tailg is
+connected to NBIAS through a transmission gate (MTN and MTP) and pulled to VSS by MTD. A
+lone NMOS pass switch did not conduct at ss, −20 °C, where NBIAS is about 0.66 V and the
+switch gate only 1.15 V.
+
+The transmission gate MG and the park switch MK use pfet_01v8_lvt and nfet_01v8_lvt. At
+the 0.73 V to 0.87 V input range the PMOS carries nearly all the conduction, because its
+gate swings to VSS while the NMOS gate reaches only VPV.
+
+Phase drivers
+-------------
+
+CLK passes through four inverters with L 1 um pull-ups and pull-downs (D1 to D4), which give
+ck1 after two stages and ck2 after four. From these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - logic
+     - drives
+   * - tg, tgb
+     - CLK and ck2
+     - transmission gate MG
+   * - en, enb
+     - not (not CLK and not ck1 and PD_EN)
+     - tail switch MT, pull-down MTD, pull-up M8
+   * - ck1b, ck2
+     - not ck1
+     - park switch MK
+
+At the falling edge of CLK the transmission gate opens at once, and two stages later the
+output is parked and the tails are cut. At the rising edge the tails come back at once, the
+park switch opens two stages later and the transmission gate closes four stages later. With
+PD_EN low, en stays high and only the switches follow the clock.
+
+Sizing
+------
+
+``python3 -m novum sizes`` prints every size with the figures that set it, and ``python3 -m
+novum views`` writes the schematics, symbols, testbench and layout scripts from them. The
+tables are those of ``make tables`` (gm/ID, ID/W, gds/ID and Cgg/W at W = 5 um, at each
+corner of the limits file at that corner's temperature). The relations are in
+novum/equations.py and the procedure in novum/sizing.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - relation
+     - worst corner
+   * - lag time
+     - the 1.0 mV tracking-lag allocation over the largest input slope, π·f·(Vhigh − Vlow)
+       = 4.4 mV/us, gives 227 ns, of which 35 % is given to the transmission gate and the
+       rest to the loop
+     -
+   * - transmission gate and hold capacitor
+     - the PMOS width gives the gate's share of the lag time with the hold capacitor; the
+       capacitor is the largest of injection over 0.7 mV, kick over 0.5 mV and leakage times
+       3.3 us over 0.1 mV; the two are solved together
+     - conductance at the slowest corner and the lowest input, injection and leakage at the
+       largest
+   * - injection
+     - half the channel charge (the table's Cgg integrated over VGS) plus the overlap times
+       the gate swing, PMOS less NMOS
+     -
+   * - kick
+     - until the comparator is sized, the overlap of the plan's nfet_01v8_lvt W 4 L 2 pair
+       carrying a drain step of a quarter of the supply
+     -
+   * - leakage
+     - subthreshold current of both switch devices with reverse gate drive, carried down
+       from the table at VGS = 0 with n·UT, for the largest input change over a hold
+     - ff, 70 °C
+   * - Miller capacitor
+     - half the hold capacitor
+     -
+   * - pair gm
+     - Cc over the loop's share of the lag time
+     - the corner where the pair gm is least, with and without the resistor's temperature
+       coefficients
+   * - bias resistor
+     - scaled until the pair, at gm/ID 20 at tt, has that gm at its slowest corner; the
+       current is solved from the resistor and the diode's table at each corner
+     -
+   * - mirror width
+     - the mirror's VSG leaves the pair 0.1 V of VDS at the top of the input range
+     - every corner; ss, sf and fs at −20 °C are the tightest
+   * - tail headroom
+     - the pair source stays 0.1 V above VSS at the bottom of the input range
+     - every corner
+   * - second stage
+     - M6 runs the sink current at the mirror's VSG, so both first-stage drains sit at the
+       same voltage and the buffer has no systematic offset
+     - tt
+   * - fingers
+     - no finger wider than 5 um
+     -
+
+Known limits of the sizing:
+
+* The tables are taken at W = 5 um. The 1 um bias diode runs about 3 % below the current
+  that the tables give (tests/test_sizing.py compares it with an operating point).
+* ngspice drops the temperature coefficients of the res_xhigh_po body, so the simulated bias
+  current has no resistor drift with temperature. The sizing takes the pair gm at every
+  corner both with and without the coefficients and meets the lower one.
+* The random offset of the buffer is not sized yet. The pair (W 2 L 4) and the mirror are set
+  by gm and headroom alone.
+* Junction leakage of the hold node is not in the droop term.
+
+Sign-off
+--------
+
+The row sample_error is judged by ``signoff run signoff/focv_asi.toml`` on the extracted
+focv_sample_hold and focv_bias at the five corners of the limits file. The testbench
+(xschem/tb_sample.sch) drives VIN with a 10 kHz sine from 730 mV to 870 mV and prints
+error_mv for each hold of the second input period: VSAH at the end of the hold minus VIN at
+the falling clock edge before it. The results of the runs named in :doc:`ci` are kept there.
