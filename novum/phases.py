@@ -1,0 +1,224 @@
+"""Phase order of the focv_sample_hold drivers, simulated at one corner."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from novum import blocks, kit, sizing
+from novum.blocks import Sizes
+from novum.sizing import Corner
+from novum.tables import PROCESSES
+
+# events after each CLK edge, in stages that must follow one another
+ORDER = {
+    "hold": (("tgb_rise", "tg_fall"), ("ck1b_rise", "en_fall")),
+    "sample": (("en_rise",), ("ck1b_fall",), ("tgb_fall", "tg_rise")),
+}
+
+# measured edges lie in the second clock period, after a whole period of start-up
+SAMPLE_EDGE = sizing.PERIOD
+HOLD_EDGE = sizing.PERIOD + sizing.SAMPLE_TIME
+STOP = 2 * sizing.PERIOD
+WINDOWS = {"sample": (SAMPLE_EDGE, HOLD_EDGE), "hold": (HOLD_EDGE, STOP)}
+
+# VIN in the middle of the sample testbench range
+INPUT = (sizing.SAMPLE_LOW + sizing.SAMPLE_HIGH) / 2
+
+# en gates the PMOS pull-up M8, which starts to conduct well before en
+# crosses mid-supply, so en must stay within this share of VPV
+EN_HIGH = 0.9
+
+
+class PhaseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Margin:
+    before: str
+    after: str
+    seconds: float
+
+
+@dataclass
+class Run:
+    corner: Corner
+    enabled: bool
+    times: dict[str, float | None]
+    margins: dict[str, list[Margin]]
+    en_minimum: float | None = None
+
+
+def order(enabled: bool = True) -> dict[str, tuple[tuple[str, ...], ...]]:
+    """Required stages per CLK edge; with PD_EN low en takes no part."""
+    if enabled:
+        return ORDER
+    stages = {}
+    for phase, groups in ORDER.items():
+        kept = [tuple(event for event in group if not event.startswith("en_")) for group in groups]
+        stages[phase] = tuple(group for group in kept if group)
+    return stages
+
+
+def corner(name: str, path: Path = sizing.LIMITS) -> Corner:
+    for entry in sizing.corners(path):
+        if entry.name == name:
+            return entry
+    raise PhaseError(f"corner {name} is not in {path}")
+
+
+# deck
+
+def measurement(phase: str, event: str, mid: float) -> list[str]:
+    net, direction = event.rsplit("_", 1)
+    start = WINDOWS[phase][0]
+    clock = "fall" if phase == "hold" else "rise"
+    return [f"* {phase}_{event} = {net} {direction} minus CLK {clock}, both through VPV/2",
+            f"meas tran {phase}_{event} trig v(CLK) val={mid:g} {clock}=1 td={start:g} "
+            f"targ v(xsh.{net}) val={mid:g} {direction}=1 td={start:g}"]
+
+
+def deck(sizes: Sizes, where: Corner, enabled: bool = True) -> str:
+    if where.process not in PROCESSES:
+        raise PhaseError(f"unknown process {where.process}, expected one of {PROCESSES}")
+    vdd = where.vdd
+    mid = vdd / 2
+    high = sizing.SAMPLE_TIME - sizing.EDGE
+    top = blocks.sample_hold(sizes)
+    cells = [*top.subcells(), top, blocks.bias(sizes)]
+    lines = [f"* phase order of focv_sample_hold at {where.name}, {where.temp:g} C, VPV = {vdd:g} V, "
+             f"PD_EN {'high' if enabled else 'low'}",
+             f".lib {kit.library()} {where.process}"]
+
+    # resistor and capacitor corners override the nominal ones of the process section
+    for kind, level in (("res", where.res), ("cap", where.cap)):
+        if level != "nom":
+            lines.append(f".include {kit.model_file(f'parameters_{kind}_{level}.spice')}")
+
+    lines += [f".temp {where.temp:g}", *(cell.spice() for cell in cells),
+              "xbias VPV NBIAS 0 focv_bias",
+              "xsh VPV CLK PD_EN VIN NBIAS VSAH 0 focv_sample_hold",
+              f"vpv VPV 0 {vdd:g}",
+              f"vpd PD_EN 0 {vdd if enabled else 0:g}",
+              f"vin VIN 0 {INPUT:g}",
+              f"vclk CLK 0 PULSE(0 {vdd:g} 0 {sizing.EDGE:g} {sizing.EDGE:g} {high:g} {sizing.PERIOD:g})",
+              ".control",
+              "set num_threads=1",
+
+              # the tighter tolerances keep edge times within about 5 ps of a run
+              # with a 0.1 ns step, at a twentieth of its cost
+              "option reltol=1e-4 trtol=1",
+              f"tran 100n {STOP:g}"]
+    for phase, stages in order(enabled).items():
+        for stage in stages:
+            for event in stage:
+                lines += measurement(phase, event, mid)
+    if not enabled:
+        lines += ["* en_minimum = lowest en over the second clock period",
+                  f"meas tran en_minimum min v(xsh.en) from={SAMPLE_EDGE:g} to={STOP:g}"]
+    lines += ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# reading and checking
+
+def measured(output: str, names: list[str]) -> dict[str, float | None]:
+    """Values of the named measurements; a failed one reads as None and an absent one is left out."""
+    values: dict[str, float | None] = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*?)(?:\s+(?:targ|trig|at)=\s*\S+)*\s*$",
+                           output, re.MULTILINE | re.IGNORECASE)
+        failed = re.search(rf"^\s*meas\s+tran\s+{re.escape(name)}\s.*failed!?\s*$", output,
+                           re.MULTILINE | re.IGNORECASE)
+        if len(found) > 1 or (found and failed):
+            raise PhaseError(f"measurement {name} is reported more than once")
+        if failed:
+            values[name] = None
+        elif found:
+            try:
+                value = float(found[0])
+            except ValueError:
+                raise PhaseError(f"cannot read measurement {name}: {found[0]!r}") from None
+            if not math.isfinite(value):
+                raise PhaseError(f"measurement {name} is not finite: {found[0]!r}")
+            values[name] = value
+    return values
+
+
+def check(times: dict[str, float | None], stages: tuple[tuple[str, ...], ...],
+          window: tuple[float, float] | None = None) -> list[Margin]:
+    """Margins between consecutive stages, each from the latest event of one to the earliest of the next.
+
+    With a window, every event must also fall strictly inside it.
+    """
+    if len(stages) < 2 or not all(stages):
+        raise PhaseError(f"an order needs two or more non-empty stages: {stages}")
+    faults = []
+    for stage in stages:
+        for event in stage:
+            if event not in times:
+                faults.append(f"{event} was not measured")
+            elif times[event] is None:
+                faults.append(f"{event} is undecided (the measurement failed)")
+    if faults:
+        raise PhaseError("; ".join(faults))
+
+    if window is not None:
+        for stage in stages:
+            for event in stage:
+                if not window[0] < times[event] < window[1]:
+                    faults.append(f"{event} at {times[event]:.6g} s is outside {window[0]:g} to {window[1]:g} s")
+    margins = []
+    for first, second in zip(stages, stages[1:]):
+        for before in first:
+            for after in second:
+                if not times[after] > times[before]:
+                    faults.append(f"{after} at {times[after]:.6g} s is not after {before} at {times[before]:.6g} s")
+        before = max(first, key=times.get)
+        after = min(second, key=times.get)
+        margins.append(Margin(before, after, times[after] - times[before]))
+    if faults:
+        raise PhaseError("; ".join(faults))
+    return margins
+
+
+def least(margins: list[Margin]) -> Margin:
+    if not margins:
+        raise PhaseError("no margins")
+    return min(margins, key=lambda margin: margin.seconds)
+
+
+def check_en(minimum: float | None, vdd: float) -> None:
+    if minimum is None:
+        raise PhaseError("the lowest en is undecided (the measurement failed)")
+    if not minimum > EN_HIGH * vdd:
+        raise PhaseError(f"en falls to {minimum:.4g} V with PD_EN low, below {EN_HIGH:g} of VPV = {vdd:g} V")
+
+
+# run
+
+def run(sizes: Sizes, where: Corner, folder: Path, enabled: bool = True) -> Run:
+    stages = order(enabled)
+    events = [f"{phase}_{event}" for phase, groups in stages.items() for group in groups for event in group]
+    extra = [] if enabled else ["en_minimum"]
+    stem = f"phases_{where.name}_{'enabled' if enabled else 'disabled'}"
+    output = kit.ngspice(deck(sizes, where, enabled), folder, stem)
+    values = measured(output, events + extra)
+
+    margins = {}
+    for phase, groups in stages.items():
+        prefix = f"{phase}_"
+        times = {name[len(prefix):]: value for name, value in values.items() if name.startswith(prefix)}
+        start, end = WINDOWS[phase]
+        margins[phase] = check(times, groups, (0.0, end - start))
+    result = Run(where, enabled, {name: values[name] for name in events}, margins)
+
+    if not enabled:
+        if "en_minimum" not in values:
+            raise PhaseError("en_minimum was not measured")
+        result.en_minimum = values["en_minimum"]
+        check_en(result.en_minimum, where.vdd)
+    return result
