@@ -18,6 +18,7 @@ build/gds/focv_%.gds: $(VIEWS)/magic/focv_%.tcl magic/novum.tcl
 	$(magic_gds)
 
 $(VIEWS)/magic/%.tcl: $(VIEWS)/sizes.json ;
+.PRECIOUS: $(VIEWS)/magic/%.tcl
 
 # writer test cells
 build/layout_cases/stamp: tests/cases/layout_cells.py novum/layout.py novum/circuit.py
