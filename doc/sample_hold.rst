@@ -83,8 +83,8 @@ gate swings to VSS while the NMOS gate reaches only VPV.
 Phase drivers
 -------------
 
-CLK passes through four inverters with L 1 um pull-ups and pull-downs (D1 to D4), which give
-ck1 after two stages and ck2 after four. From these:
+CLK passes through four inverters whose devices are all 0.42 um wide and 4 um long (D1 to
+D4), which give ck1 after two stages and ck2 after four. From these:
 
 .. list-table::
    :header-rows: 1
@@ -98,14 +98,47 @@ ck1 after two stages and ck2 after four. From these:
    * - en, enb
      - not (not CLK and not ck1 and PD_EN)
      - tail switch MT, pull-down MTD, pull-up M8
-   * - ck1b, ck2
+   * - ck1b, ck1
      - not ck1
-     - park switch MK
+     - park switch MK (NMOS on ck1b, PMOS on ck1)
 
 At the falling edge of CLK the transmission gate opens at once, and two stages later the
 output is parked and the tails are cut. At the rising edge the tails come back at once, the
 park switch opens two stages later and the transmission gate closes four stages later. With
 PD_EN low, en stays high and only the switches follow the clock.
+
+``python3 -m novum phases`` simulates the schematic netlist at each corner with PD_EN high
+and prints the least time between consecutive steps of the order (novum/phases.py). The
+pytest suite runs the same check at ss and ff, and at tt with PD_EN low. This run, on the
+sizes of this revision, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - TG open to park and tails cut (ns)
+     - tails on to park off (ns)
+     - park off to TG closed (ns)
+   * - tt
+     - 20.1
+     - 10.6
+     - 7.9
+   * - ss
+     - 28.0
+     - 14.9
+     - 11.2
+   * - ff
+     - 16.6
+     - 8.4
+     - 6.1
+   * - sf
+     - 27.9
+     - 16.1
+     - 10.2
+   * - fs
+     - 19.6
+     - 9.3
+     - 8.3
 
 Sizing
 ------

@@ -3,14 +3,14 @@
 
 # w is the width of one finger
 set values {
-    D1N {w 0.42 l 1 nf 1}
-    D1P {w 0.42 l 1 nf 1}
-    D2N {w 0.42 l 1 nf 1}
-    D2P {w 0.42 l 1 nf 1}
-    D3N {w 0.42 l 1 nf 1}
-    D3P {w 0.42 l 1 nf 1}
-    D4N {w 0.42 l 1 nf 1}
-    D4P {w 0.42 l 1 nf 1}
+    D1N {w 0.42 l 4 nf 1}
+    D1P {w 0.42 l 4 nf 1}
+    D2N {w 0.42 l 4 nf 1}
+    D2P {w 0.42 l 4 nf 1}
+    D3N {w 0.42 l 4 nf 1}
+    D3P {w 0.42 l 4 nf 1}
+    D4N {w 0.42 l 4 nf 1}
+    D4P {w 0.42 l 4 nf 1}
     GTN1 {w 0.42 l 0.15 nf 1}
     GTN2 {w 0.42 l 0.15 nf 1}
     GTP1 {w 0.42 l 1 nf 1}
@@ -100,7 +100,7 @@ novum::device MTD nmos bottom {d tailg g enb s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt MKN {*}[dict get $values MKN] {*}[novum::style nmos bottom]
 novum::device MKN nmos bottom {d bout g ck1b s VIN b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt MKP {*}[dict get $values MKP] {*}[novum::style pmos top]
-novum::device MKP pmos top {d bout g ck2 s VIN b VPV}
+novum::device MKP pmos top {d bout g ck1 s VIN b VPV}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt MGN {*}[dict get $values MGN] {*}[novum::style nmos bottom]
 novum::device MGN nmos bottom {d bout g tg s VSAH b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt MGP {*}[dict get $values MGP] {*}[novum::style pmos top]

@@ -8,7 +8,8 @@ from novum.circuit import Cell
 
 LOGIC_N = ("nfet_01v8", 0.42, 0.15)
 LOGIC_P = ("pfet_01v8_lvt", 0.42, 1.0)
-DELAY_N = ("nfet_01v8", 0.42, 1.0)
+DELAY_N = ("nfet_01v8", 0.42, 4.0)
+DELAY_P = ("pfet_01v8_lvt", 0.42, 4.0)
 
 
 @dataclass
@@ -99,10 +100,10 @@ def sample_hold(sizes: Sizes) -> Cell:
     cell = Cell("focv_sample_hold", ["VPV", "CLK", "PD_EN", "VIN", "NBIAS", "VSAH", "VSS"])
 
     # phase drivers
-    inverter(cell, "D1", "CLK", "ck0b", n=DELAY_N)
-    inverter(cell, "D2", "ck0b", "ck1", n=DELAY_N)
-    inverter(cell, "D3", "ck1", "ck1b", n=DELAY_N)
-    inverter(cell, "D4", "ck1b", "ck2", n=DELAY_N)
+    inverter(cell, "D1", "CLK", "ck0b", n=DELAY_N, p=DELAY_P)
+    inverter(cell, "D2", "ck0b", "ck1", n=DELAY_N, p=DELAY_P)
+    inverter(cell, "D3", "ck1", "ck1b", n=DELAY_N, p=DELAY_P)
+    inverter(cell, "D4", "ck1b", "ck2", n=DELAY_N, p=DELAY_P)
     nand(cell, "GT", ["CLK", "ck2"], "tgb")
     inverter(cell, "GI", "tgb", "tg")
     nand(cell, "GE", ["ck0b", "ck1b", "PD_EN"], "en")
@@ -115,7 +116,7 @@ def sample_hold(sizes: Sizes) -> Cell:
     cell.place("XB", buf, VPV="VPV", INP="VIN", INN="bout", OUT="bout", TAIL="tailg", EN="en", VSS="VSS")
 
     # output park and transmission gate
-    switch(cell, "MK", "bout", "VIN", on="ck1b", off="ck2", n=sizes.park_n, p=sizes.park_p)
+    switch(cell, "MK", "bout", "VIN", on="ck1b", off="ck1", n=sizes.park_n, p=sizes.park_p)
     switch(cell, "MG", "bout", "VSAH", on="tg", off="tgb", n=sizes.gate_n, p=sizes.gate_p)
     cell.add("CH", "cap_mim_m3_1", sizes.hold_side, sizes.hold_side, c0="VSAH", c1="VSS")
     return cell

@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes."""
+"""Command line: python3 -m novum views | sizes | phases."""
 
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from novum import benches, blocks, sizing
+from novum import benches, blocks, phases, sizing
 from novum.layout import write_tcl
 from novum.schematic import write_cell
 
@@ -45,10 +45,20 @@ def views(pv: Path, out: Path, tables: Path) -> dict:
     return report
 
 
+def print_phases(sizes: blocks.Sizes):
+    """Least margin of each step of the phase order at every corner, PD_EN high."""
+    print("| corner | TG open to park and tails cut (ns) | tails on to park off (ns) | park off to TG closed (ns) |")
+    print("|---|---|---|---|")
+    for where in sizing.corners():
+        run = phases.run(sizes, where, sizing.ROOT / "build" / "phases" / where.name)
+        steps = [*run.margins["hold"], *run.margins["sample"]]
+        print(f"| {where.name} | " + " | ".join(f"{m.seconds * 1e9:.1f}" for m in steps) + " |")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="novum")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("views", "sizes"):
+    for name in ("views", "sizes", "phases"):
         command = commands.add_parser(name)
         command.add_argument("--pv", type=Path, default=sizing.ROOT / "pv" / "asi.toml")
         command.add_argument("--tables", type=Path, default=sizing.TABLES)
@@ -58,6 +68,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command == "views":
             views(args.pv, args.out, args.tables)
+        elif args.command == "phases":
+            print_phases(sizing.size(args.pv, tables=args.tables).sizes)
         else:
             result = sizing.size(args.pv, tables=args.tables)
             json.dump({"sizes": asdict(result.sizes), "figures": result.figures}, sys.stdout, indent=1)

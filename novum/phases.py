@@ -14,8 +14,8 @@ from novum.tables import PROCESSES
 
 # events after each CLK edge, in stages that must follow one another
 ORDER = {
-    "hold": (("tgb_rise", "tg_fall"), ("ck1b_rise", "en_fall")),
-    "sample": (("en_rise",), ("ck1b_fall",), ("tgb_fall", "tg_rise")),
+    "hold": (("tgb_rise", "tg_fall"), ("ck1_fall", "ck1b_rise", "en_fall")),
+    "sample": (("en_rise",), ("ck1_rise", "ck1b_fall"), ("tgb_fall", "tg_rise")),
 }
 
 # measured edges lie in the second clock period, after a whole period of start-up
