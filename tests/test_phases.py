@@ -8,8 +8,8 @@ PICOSECOND = 1e-12
 
 
 @pytest.fixture(scope="module")
-def sizes():
-    return sizing.size(sizing.ROOT / "pv" / "asi.toml").sizes
+def sizes(asi_result):
+    return asi_result.sizes
 
 
 # order check

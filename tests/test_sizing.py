@@ -9,8 +9,8 @@ CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
-def asi():
-    return sizing.size(sizing.ROOT / "pv" / "asi.toml")
+def asi(asi_result):
+    return asi_result
 
 
 def test_hold_capacitor_is_the_smallest_that_meets_its_allocations(asi):
