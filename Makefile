@@ -5,7 +5,7 @@ BENCHES := tb_sample
 
 .PHONY: all views netlists gds test signoff clean commit-views
 
-all: netlists gds
+all: netlists gds spot-check
 
 include mk/tables.mk
 include mk/layout.mk
