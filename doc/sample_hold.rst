@@ -210,8 +210,13 @@ Known limits of the sizing:
 * ngspice drops the temperature coefficients of the res_xhigh_po body, so the simulated bias
   current has no resistor drift with temperature. The sizing takes the pair gm at every
   corner both with and without the coefficients and meets the lower one.
-* The random offset of the buffer is not sized yet. The pair (W 2 L 4) and the mirror are set
-  by gm and headroom alone.
+* The random offset of the buffer is not sized yet. The pair (W 2 L 4) and the mirror
+  (W 9.7 L 2, in weak inversion) are set by gm and headroom alone. Forty fixed-seed mismatch
+  samples of the buffer offset at tt (the tt_mm library section, rndseed 1 to 40, schematic
+  netlist, tails on) gave a mean of −0.76 mV and a sigma of 3.57 mV, against the 0.7 mV
+  sigma that the sample-error budget allows. A mirror in strong inversion would cut its share
+  but raises its VSG, which the headroom at ss, sf and fs at −20 °C and 1.15 V does not
+  allow with the input at 0.87 V, so the two must be sized together.
 * Junction leakage of the hold node is not in the droop term.
 
 Sign-off
