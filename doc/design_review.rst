@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan and the
-specification added two cases (C1 and C2). Each finding is kept here with the test or run
-that covers it. "Not built yet" means that the part it concerns has no cell yet, and the
+Before design work started, the plan was read in three passes for faults, which gave the
+findings R1 to R10, and a second reading of the plan and the specification added the cases C1
+and C2. Each is kept here with the test or run that covers it. "Not built yet" means that the part it concerns has no cell yet, and the
 finding stands in signoff/pending until it has.
 
 .. list-table::
@@ -96,7 +96,10 @@ finding stands in signoff/pending until it has.
      - the controller must be supplied from its own pin with a reservoir capacitor,
        charged from VPV during sample and isolated before the output switch closes, and a
        top-level bench must drive VPV from a PV-cell model
-     - not built yet (top level); listed as novum:miss:supply_collapse
+     - not built yet (top level); listed as novum:miss:supply_collapse. One part was shown on
+       the block that exists: focv_sample_hold at tt, in hold, with VPV pulled from 1.2 V to
+       0.3 V for 2.4 us, lost 117 mV from VSAH through the transmission gate's PMOS junction
+       (0.19 mV with VPV at 0.79 V).
    * - C2
      - the storage capacitor discharges through the output switch in the dark
      - high
