@@ -214,7 +214,7 @@ proc novum::device {name kind row pins} {
                 }
             }
 
-            # source and drain strips alternate from the drain on the left
+            # strips are wired to d and s in turn from the left
             set half [expr {[size via2] / 2}]
             set left [lindex [lindex $strips 0] 0]
             set index 0
