@@ -24,6 +24,7 @@ build/netlist/%.spice: $(VIEWS)/sizes.json
 gds: $(patsubst %,build/gds/%.gds,$(CELLS))
 
 test:
+	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet -e ".[test]"
 	$(PYTHON) -m pytest -q
 
 signoff: all

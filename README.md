@@ -11,7 +11,7 @@ limits file (signoff/focv_asi.limits.toml).
 On a fresh machine with the tools below, from the repository root:
 
     make        # tables, sizes, schematics, netlists and GDS of the asi controller
-    make test   # the test suite
+    make test   # the test suite (installs the package with pytest first if pytest is missing)
 
 `.ci/run` installs the package, runs both, and then signs off with `signoff run
 signoff/focv_asi.toml`.
