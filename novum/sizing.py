@@ -16,6 +16,8 @@ from novum import equations as eq
 from novum import kit
 from novum.blocks import MOS, Sizes
 from novum.lookup import Table, TableError, load
+from novum.tables import corners as limit_corners
+from novum.tables import thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "focv_asi.limits.toml"
@@ -74,12 +76,10 @@ class Result:
 
 def corners(path: Path = LIMITS) -> list[Corner]:
     try:
-        entries = tomllib.loads(Path(path).read_text())["corner"]
-        return [Corner(str(c["name"]), str(c["process"]), float(c["vdd"]), float(c["temp"]),
-                       {"high": "high", "low": "low"}.get(c.get("res"), "nom"),
-                       {"high": "high", "low": "low"}.get(c.get("cap"), "nom")) for c in entries]
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read corners from {path}: {error}") from error
+        entries = limit_corners(path)
+    except TableError as error:
+        raise SizingError(str(error)) from error
+    return [Corner(c["name"], c["process"], c["vdd"], c["temp"], c["res"], c["cap"]) for c in entries]
 
 
 def pv_cell(path: Path) -> dict:
@@ -201,15 +201,11 @@ def off_current(table: Table, length: float, width: float, reverse: float, vds: 
     the slope n*UT, n = 1 + gmb/gm, and scaled from the table's lowest VDS
     to the drain voltage by 1 - exp(-VDS/UT). Junction leakage is left out.
     """
-    thermal = kit_thermal_voltage(table.temp)
+    thermal = thermal_voltage(table.temp)
     base = table.value("ID/W", length, 0.0, SWITCH_VDS) * width
     slope = 1 + table.value("GMB/GM", length, 0.0, SWITCH_VDS)
     drain = (1 - math.exp(-vds / thermal)) / (1 - math.exp(-SWITCH_VDS / thermal))
     return base * math.exp(-reverse / (slope * thermal)) * drain
-
-
-def kit_thermal_voltage(temp: float) -> float:
-    return 8.617333262e-5 * (temp + 273.15)
 
 
 def leakage(devices: Devices, gate_p: MOS, gate_n: MOS, level: float, vds: float) -> float:

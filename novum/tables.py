@@ -65,16 +65,24 @@ KEYS = {"ID": ("id",), "GM": ("gm",), "GDS": ("gds",), "GMB": ("gmbs",), "VTH": 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
 
+LEVELS = ("nom", "high", "low")
+
+
 def corners(path: Path = LIMITS) -> list[dict]:
+    """The [[corner]] entries of a limits file; res and cap are nom where the entry leaves them out."""
     try:
         entries = tomllib.loads(Path(path).read_text())["corner"]
-        found = [{"name": str(c["name"]), "process": str(c["process"]), "temp": float(c["temp"])}
+        found = [{"name": str(c["name"]), "process": str(c["process"]), "temp": float(c["temp"]),
+                  "vdd": float(c["vdd"]), "res": str(c.get("res", "nom")), "cap": str(c.get("cap", "nom"))}
                  for c in entries]
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"cannot read [[corner]] entries from {path}: {error}") from error
     for corner in found:
         if corner["process"] not in PROCESSES:
             raise TableError(f"{path}: corner {corner['name']} has unknown process {corner['process']}")
+        if corner["res"] not in LEVELS or corner["cap"] not in LEVELS:
+            raise TableError(f"{path}: corner {corner['name']} has res {corner['res']} and cap {corner['cap']}, "
+                             f"expected one of {LEVELS}")
     if not found or len({c["name"] for c in found}) != len(found):
         raise TableError(f"{path}: no corners or repeated corner names")
     return found
@@ -233,11 +241,16 @@ SPOT_TOLERANCE = 0.01
 WEAK_TOLERANCE = 0.05
 
 
+def thermal_voltage(temp: float) -> float:
+    """kT/q in V at temp in C."""
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
+
+
 def weak_inversion(table: Table, length: float, vgs: float, vds: float) -> dict[str, float]:
     """gm/ID against 1/(n UT), n = 1 + gmb/gm, UT = kT/q at the table's temperature."""
     gm_id = table.value("GM/ID", length, vgs, vds)
     n = 1 + table.value("GMB/GM", length, vgs, vds)
-    thermal = BOLTZMANN_OVER_Q * (table.temp + 273.15)
+    thermal = thermal_voltage(table.temp)
     limit = 1 / (n * thermal)
     return {"gm_id": gm_id, "n": n, "ut": thermal, "limit": limit, "ratio": gm_id / limit}
 

@@ -12,6 +12,7 @@ def test_corners_of_limits_file():
     assert [c["name"] for c in found] == ["tt", "ss", "ff", "sf", "fs"]
     assert [c["temp"] for c in found] == [27, -20, 70, -20, -20]
     assert tables.corner("ff")["process"] == "ff"
+    assert (tables.corner("ss")["res"], tables.corner("tt")["res"], tables.corner("ff")["cap"]) == ("high", "nom", "low")
     with pytest.raises(TableError):
         tables.corner("nokit")
 
@@ -19,8 +20,11 @@ def test_corners_of_limits_file():
 @pytest.mark.parametrize("text", [
     "",
     "[[corner]]\nname = 'tt'\nprocess = 'tt'\n",
-    "[[corner]]\nname = 'tt'\nprocess = 'nokit'\ntemp = 27\n",
-    "[[corner]]\nname = 'tt'\nprocess = 'tt'\ntemp = 27\n[[corner]]\nname = 'tt'\nprocess = 'ss'\ntemp = 0\n",
+    "[[corner]]\nname = 'tt'\nprocess = 'nokit'\ntemp = 27\nvdd = 1.2\n",
+    "[[corner]]\nname = 'tt'\nprocess = 'tt'\ntemp = 27\nvdd = 1.2\n"
+    "[[corner]]\nname = 'tt'\nprocess = 'ss'\ntemp = 0\nvdd = 1.2\n",
+    "[[corner]]\nname = 'ss'\nprocess = 'ss'\ntemp = -20\nvdd = 1.15\nres = 'hihg'\n",
+    "[[corner]]\nname = 'tt'\nprocess = 'tt'\ntemp = 27\n",
     "[[corner]\nname = 'tt'",
 ])
 def test_garbled_limits_fail(tmp_path, text):
