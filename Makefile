@@ -1,7 +1,9 @@
 PYTHON ?= python3
 VIEWS := build/views
-CELLS := focv_bias focv_sample_hold
-BENCHES := tb_sample
+PV := pv/asi.toml
+LIMITS := signoff/focv_asi.limits.toml
+CELLS := $(shell $(PYTHON) -m novum cells)
+BENCHES := $(shell $(PYTHON) -m novum benches)
 
 .PHONY: all views netlists gds test signoff clean commit-views
 
@@ -12,14 +14,16 @@ include mk/layout.mk
 
 views: $(VIEWS)/sizes.json
 
-$(VIEWS)/sizes.json: $(TABLE_FILES) $(wildcard novum/*.py) pv/asi.toml xschem/xschemrc
+$(VIEWS)/sizes.json: $(TABLE_FILES) $(wildcard novum/*.py novum/*/*.py) $(PV) $(LIMITS) xschem/xschemrc
+	@test -n "$(CELLS)" || { echo "no cells from python3 -m novum cells"; exit 1; }
 	@mkdir -p $(VIEWS)
-	$(PYTHON) -m novum views --out $(VIEWS) > $(VIEWS)/views.log 2>&1 || { cat $(VIEWS)/views.log; exit 1; }
+	$(PYTHON) -m novum views --pv $(PV) --limits $(LIMITS) --tables $(TABLE_DIR) --out $(VIEWS) \
+		> $(VIEWS)/views.log 2>&1 || { cat $(VIEWS)/views.log; exit 1; }
 
 netlists: $(patsubst %,build/netlist/%.spice,$(CELLS) $(BENCHES))
 
 build/netlist/%.spice: $(VIEWS)/sizes.json
-	$(PYTHON) -m novum.schematic --output build/netlist $(VIEWS)/xschem/$*.sch
+	$(PYTHON) -m novum.netlist --output build/netlist $(VIEWS)/xschem/$*.sch
 
 gds: $(patsubst %,build/gds/%.gds,$(CELLS))
 

@@ -23,7 +23,7 @@ finding stands in signoff/pending until it has.
        has opened drew −4 mV to −15 mV from the floating 1 pF node
      - the comparator's input pair stays biased in both phases and only its later stages
        are powered down; the remaining kick has its own allocation, which sets the hold
-       capacitor (novum.sizing.comparator_kick)
+       capacitor (comparator_kick in novum/cells/focv_sample_hold.py)
      - not built yet (comparator, kick testbench)
    * - R2
      - sign-off could not fit the CI time as planned
@@ -80,7 +80,7 @@ finding stands in signoff/pending until it has.
      - medium
      - 185 nA per um at L = 0.35 um, about 6.3 uA in all
      - logic and delay pull-ups at L = 1 um; no pfet_01v8 conducts anywhere
-     - novum.blocks (LOGIC_P); row supply_current is not built yet
+     - novum/gates.py (LOGIC_P); row supply_current is not built yet
    * - R10
      - divider current predicted 29 % high at 0.35 um width
      - medium

@@ -147,7 +147,8 @@ Sizing
 novum views`` writes the schematics, symbols, testbench and layout scripts from them. The
 tables are those of ``make tables`` (gm/ID, ID/W, gds/ID and Cgg/W at W = 5 um, at each
 corner of the limits file at that corner's temperature). The relations are in
-novum/equations.py and the procedure in novum/sizing.py.
+novum/equations.py and the procedure in novum/cells/focv_sample_hold.py and
+novum/cells/focv_bias.py.
 
 .. list-table::
    :header-rows: 1

@@ -9,20 +9,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-PREFIX = "sky130_fd_pr__"
+from novum.kits import kit
 
-# terminal names in the kit's SPICE order
-TERMINALS = {
-    "nfet_01v8": ("d", "g", "s", "b"),
-    "nfet_01v8_lvt": ("d", "g", "s", "b"),
-    "pfet_01v8": ("d", "g", "s", "b"),
-    "pfet_01v8_lvt": ("d", "g", "s", "b"),
-    "res_xhigh_po_0p35": ("r0", "r1", "sub"),
-    "res_xhigh_po_1p41": ("r0", "r1", "sub"),
-    "cap_mim_m3_1": ("c0", "c1"),
-}
 
-RESISTOR_WIDTH = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_1p41": 1.41}
+@dataclass
+class MOS:
+    w: float
+    l: float
+    nf: int = 1
 
 
 @dataclass
@@ -35,30 +29,28 @@ class Device:
     nf: int = 1
 
     def __post_init__(self):
-        if self.model not in TERMINALS:
+        if self.model not in kit.TERMINALS:
             raise ValueError(f"{self.name}: unknown device {self.model}")
-        if set(self.pins) != set(TERMINALS[self.model]):
+        if set(self.pins) != set(kit.TERMINALS[self.model]):
             raise ValueError(f"{self.name}: terminals {sorted(self.pins)} do not fit {self.model}")
-        if self.model in RESISTOR_WIDTH:
-            self.w = RESISTOR_WIDTH[self.model]
+        if self.model in kit.RESISTOR_WIDTH:
+            self.w = kit.RESISTOR_WIDTH[self.model]
         if self.w <= 0 or self.l <= 0 or self.nf < 1:
             raise ValueError(f"{self.name}: size w={self.w} l={self.l} nf={self.nf}")
 
     @property
     def kind(self) -> str:
-        if self.model.startswith(("nfet", "pfet")):
-            return self.model[0] + "mos"
-        return "res" if self.model.startswith("res") else "cap"
+        return kit.KINDS[self.model]
 
     def spice(self) -> str:
-        nets = " ".join(self.pins[t] for t in TERMINALS[self.model])
+        nets = " ".join(self.pins[t] for t in kit.TERMINALS[self.model])
         if self.kind in ("nmos", "pmos"):
             size = f"L={fmt(self.l)} W={fmt(self.w)} nf={self.nf}"
         elif self.kind == "res":
             size = f"L={fmt(self.l)}"
         else:
             size = f"W={fmt(self.w)} L={fmt(self.l)}"
-        return f"X{self.name} {nets} {PREFIX}{self.model} {size}"
+        return f"X{self.name} {nets} {kit.model_name(self.model)} {size}"
 
 
 @dataclass
@@ -82,6 +74,7 @@ class Cell:
     ports: list[str]
     devices: list[Device] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
+    directions: dict[str, str] = field(default_factory=dict)
 
     def add(self, name, model, w=0.0, l=0.0, nf=1, **pins) -> Device:
         device = Device(name, model, dict(pins), w, l, nf)

@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes | phases."""
+"""Command line: python3 -m novum views | sizes | phases | cells | benches."""
 
 from __future__ import annotations
 
@@ -9,48 +9,43 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from novum import benches, blocks, phases, sizing
+from novum import cells, config, phases
 from novum.layout import write_tcl
-from novum.schematic import write_cell
+from novum.sizing import Design
+from novum.xschem import write_cell
 
+ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python3 -m novum views"
-DIRECTIONS = {
-    "focv_bias": {"VPV": "inout", "NBIAS": "out", "VSS": "inout"},
-    "focv_buffer": {"VPV": "inout", "INP": "in", "INN": "in", "OUT": "out", "TAIL": "in", "EN": "in",
-                    "VSS": "inout"},
-    "focv_sample_hold": {"VPV": "inout", "CLK": "in", "PD_EN": "in", "VIN": "in", "NBIAS": "in",
-                         "VSAH": "out", "VSS": "inout"},
-}
-# nets that testbenches and layout faults probe, labelled in the top cell
-PROBES = {"focv_sample_hold": ("bout",)}
 
 
-def cells(sizes: blocks.Sizes) -> list:
-    return [blocks.bias(sizes), blocks.sample_hold(sizes)]
+def report(design: Design) -> dict:
+    return {"pv": asdict(design.pv), "sizes": {name: asdict(sizes) for name, sizes in design.sizes.items()},
+            "figures": design.figures}
 
 
-def views(pv: Path, out: Path, tables: Path) -> dict:
-    result = sizing.size(pv, tables=tables)
+def views(design: Design, out: Path) -> dict:
     schematics, layouts = out / "xschem", out / "magic"
     schematics.mkdir(parents=True, exist_ok=True)
     layouts.mkdir(parents=True, exist_ok=True)
-    for top in cells(result.sizes):
+    for module in cells.CELLS:
+        top = module.build(design)
         for cell in [*top.subcells(), top]:
-            write_cell(cell, schematics, DIRECTIONS[cell.name])
-        write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, PROBES.get(top.name, ()))
-    benches.sample(schematics)
-    shutil.copyfile(sizing.ROOT / "xschem" / "xschemrc", schematics / "xschemrc")
-    report = {"sizes": asdict(result.sizes), "figures": result.figures}
-    (out / "sizes.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
-    return report
+            write_cell(cell, schematics)
+        write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, module.PROBES)
+    for module in cells.CELLS:
+        module.testbenches(design, schematics)
+    shutil.copyfile(ROOT / "xschem" / "xschemrc", schematics / "xschemrc")
+    result = report(design)
+    (out / "sizes.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    return result
 
 
-def print_phases(sizes: blocks.Sizes):
+def print_phases(design: Design, corners: list[config.Corner], folder: Path):
     """Least margin of each step of the phase order at every corner, PD_EN high."""
     print("| corner | TG open to park and tails cut (ns) | tails on to park off (ns) | park off to TG closed (ns) |")
     print("|---|---|---|---|")
-    for where in sizing.corners():
-        run = phases.run(sizes, where, sizing.ROOT / "build" / "phases" / where.name)
+    for where in corners:
+        run = phases.run(design, where, folder / where.name)
         steps = [*run.margins["hold"], *run.margins["sample"]]
         print(f"| {where.name} | " + " | ".join(f"{m.seconds * 1e9:.1f}" for m in steps) + " |")
 
@@ -58,21 +53,30 @@ def print_phases(sizes: blocks.Sizes):
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="novum")
     commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("cells", help="the blocks, in sizing order")
+    commands.add_parser("benches", help="the testbenches of every block")
     for name in ("views", "sizes", "phases"):
         command = commands.add_parser(name)
-        command.add_argument("--pv", type=Path, default=sizing.ROOT / "pv" / "asi.toml")
-        command.add_argument("--tables", type=Path, default=sizing.TABLES)
-        if name == "views":
-            command.add_argument("--out", type=Path, default=sizing.ROOT / "build" / "views")
+        command.add_argument("--pv", type=Path, required=True, help="PV cell description (TOML)")
+        command.add_argument("--limits", type=Path, required=True, help="limits file with the corners")
+        command.add_argument("--tables", type=Path, default=Path("build/tables"))
+        command.add_argument("--out", type=Path, default=Path("build/views" if name == "views" else "build/phases"))
     args = parser.parse_args(argv)
     try:
+        if args.command == "cells":
+            print(" ".join(cells.names()))
+            return 0
+        if args.command == "benches":
+            print(" ".join(cells.benches()))
+            return 0
+        corners = config.corners(args.limits)
+        design = cells.size(config.pv_cell(args.pv), corners, args.tables)
         if args.command == "views":
-            views(args.pv, args.out, args.tables)
+            views(design, args.out)
         elif args.command == "phases":
-            print_phases(sizing.size(args.pv, tables=args.tables).sizes)
+            print_phases(design, corners, args.out)
         else:
-            result = sizing.size(args.pv, tables=args.tables)
-            json.dump({"sizes": asdict(result.sizes), "figures": result.figures}, sys.stdout, indent=1)
+            json.dump(report(design), sys.stdout, indent=1)
             print()
     except (ValueError, RuntimeError, OSError) as error:
         print(f"novum: {error}", file=sys.stderr)

@@ -1,12 +1,19 @@
-"""Sizing equations of the sample-and-hold and its bias.
+"""Sizing equations of the controller's blocks.
 
 Each function is one relation, in SI units unless its name says otherwise.
-The procedure that chains them over the corner tables is novum.sizing.
+Each block's sizing step in novum.cells chains them over the corner tables.
 """
 
 from __future__ import annotations
 
 import math
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+
+def thermal_voltage(temp: float) -> float:
+    """kT/q in V at temp in C."""
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
 def input_slope(low: float, high: float, frequency: float) -> float:
@@ -97,7 +104,7 @@ def bias_resistance(supply: float, diode_vgs: float, current: float) -> float:
 
 
 def mim_side(capacitance: float, density: float, width_term: float) -> float:
-    """Side in um of a square cap_mim_m3_1 of the given capacitance.
+    """Side in um of a square MIM capacitor of the given capacitance.
 
     The kit's model takes C = density * (w + dw) * (l + dw).
     """

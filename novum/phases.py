@@ -2,15 +2,15 @@
 
 from __future__ import annotations
 
-import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from novum import blocks, kit, sizing
-from novum.blocks import Sizes
-from novum.sizing import Corner
-from novum.tables import PROCESSES
+from novum import benches
+from novum.cells import focv_bias, focv_sample_hold
+from novum.config import Corner
+from novum.kits import kit
+from novum.sizing import Design
+from novum.spice import SpiceError, measured
 
 # events after each CLK edge, in stages that must follow one another
 ORDER = {
@@ -19,13 +19,13 @@ ORDER = {
 }
 
 # measured edges lie in the second clock period, after a whole period of start-up
-SAMPLE_EDGE = sizing.PERIOD
-HOLD_EDGE = sizing.PERIOD + sizing.SAMPLE_TIME
-STOP = 2 * sizing.PERIOD
+SAMPLE_EDGE = benches.PERIOD
+HOLD_EDGE = benches.PERIOD + benches.SAMPLE_TIME
+STOP = 2 * benches.PERIOD
 WINDOWS = {"sample": (SAMPLE_EDGE, HOLD_EDGE), "hold": (HOLD_EDGE, STOP)}
 
 # VIN in the middle of the sample testbench range
-INPUT = (sizing.SAMPLE_LOW + sizing.SAMPLE_HIGH) / 2
+INPUT = (focv_sample_hold.SAMPLE_LOW + focv_sample_hold.SAMPLE_HIGH) / 2
 
 # en gates the PMOS pull-up M8, which starts to conduct well before en
 # crosses mid-supply, so en must stay within this share of VPV
@@ -63,13 +63,6 @@ def order(enabled: bool = True) -> dict[str, tuple[tuple[str, ...], ...]]:
     return stages
 
 
-def corner(name: str, path: Path = sizing.LIMITS) -> Corner:
-    for entry in sizing.corners(path):
-        if entry.name == name:
-            return entry
-    raise PhaseError(f"corner {name} is not in {path}")
-
-
 # deck
 
 def measurement(phase: str, event: str, mid: float) -> list[str]:
@@ -81,22 +74,17 @@ def measurement(phase: str, event: str, mid: float) -> list[str]:
             f"targ v(xsh.{net}) val={mid:g} {direction}=1 td={start:g}"]
 
 
-def deck(sizes: Sizes, where: Corner, enabled: bool = True) -> str:
-    if where.process not in PROCESSES:
-        raise PhaseError(f"unknown process {where.process}, expected one of {PROCESSES}")
+def deck(design: Design, where: Corner, enabled: bool = True) -> str:
+    if where.process not in kit.PROCESSES:
+        raise PhaseError(f"unknown process {where.process}, expected one of {kit.PROCESSES}")
     vdd = where.vdd
     mid = vdd / 2
-    high = sizing.SAMPLE_TIME - sizing.EDGE
-    top = blocks.sample_hold(sizes)
-    cells = [*top.subcells(), top, blocks.bias(sizes)]
+    high = benches.SAMPLE_TIME - benches.EDGE
+    top = focv_sample_hold.build(design)
+    cells = [*top.subcells(), top, focv_bias.build(design)]
     lines = [f"* phase order of focv_sample_hold at {where.name}, {where.temp:g} C, VPV = {vdd:g} V, "
              f"PD_EN {'high' if enabled else 'low'}",
-             f".lib {kit.library()} {where.process}"]
-
-    # resistor and capacitor corners override the nominal ones of the process section
-    for kind, level in (("res", where.res), ("cap", where.cap)):
-        if level != "nom":
-            lines.append(f".include {kit.model_file(f'parameters_{kind}_{level}.spice')}")
+             *kit.model_lines(where.process, where.res, where.cap)]
 
     lines += [f".temp {where.temp:g}", *(cell.spice() for cell in cells),
               "xbias VPV NBIAS 0 focv_bias",
@@ -104,7 +92,7 @@ def deck(sizes: Sizes, where: Corner, enabled: bool = True) -> str:
               f"vpv VPV 0 {vdd:g}",
               f"vpd PD_EN 0 {vdd if enabled else 0:g}",
               f"vin VIN 0 {INPUT:g}",
-              f"vclk CLK 0 PULSE(0 {vdd:g} 0 {sizing.EDGE:g} {sizing.EDGE:g} {high:g} {sizing.PERIOD:g})",
+              f"vclk CLK 0 PULSE(0 {vdd:g} 0 {benches.EDGE:g} {benches.EDGE:g} {high:g} {benches.PERIOD:g})",
               ".control",
               "set num_threads=1",
 
@@ -124,29 +112,6 @@ def deck(sizes: Sizes, where: Corner, enabled: bool = True) -> str:
 
 
 # reading and checking
-
-def measured(output: str, names: list[str]) -> dict[str, float | None]:
-    """Values of the named measurements; a failed one reads as None and an absent one is left out."""
-    values: dict[str, float | None] = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*?)(?:\s+(?:targ|trig|at)=\s*\S+)*\s*$",
-                           output, re.MULTILINE | re.IGNORECASE)
-        failed = re.search(rf"^\s*meas\s+tran\s+{re.escape(name)}\s.*failed!?\s*$", output,
-                           re.MULTILINE | re.IGNORECASE)
-        if len(found) > 1 or (found and failed):
-            raise PhaseError(f"measurement {name} is reported more than once")
-        if failed:
-            values[name] = None
-        elif found:
-            try:
-                value = float(found[0])
-            except ValueError:
-                raise PhaseError(f"cannot read measurement {name}: {found[0]!r}") from None
-            if not math.isfinite(value):
-                raise PhaseError(f"measurement {name} is not finite: {found[0]!r}")
-            values[name] = value
-    return values
-
 
 def check(times: dict[str, float | None], stages: tuple[tuple[str, ...], ...],
           window: tuple[float, float] | None = None) -> list[Margin]:
@@ -200,13 +165,16 @@ def check_en(minimum: float | None, vdd: float) -> None:
 
 # run
 
-def run(sizes: Sizes, where: Corner, folder: Path, enabled: bool = True) -> Run:
+def run(design: Design, where: Corner, folder: Path, enabled: bool = True) -> Run:
     stages = order(enabled)
     events = [f"{phase}_{event}" for phase, groups in stages.items() for group in groups for event in group]
     extra = [] if enabled else ["en_minimum"]
     stem = f"phases_{where.name}_{'enabled' if enabled else 'disabled'}"
-    output = kit.ngspice(deck(sizes, where, enabled), folder, stem)
-    values = measured(output, events + extra)
+    output = kit.ngspice(deck(design, where, enabled), folder, stem)
+    try:
+        values = measured(output, events + extra)
+    except SpiceError as error:
+        raise PhaseError(str(error)) from error
 
     margins = {}
     for phase, groups in stages.items():

@@ -19,19 +19,10 @@ AC analysis at a few bias points and agreed within 0.1 %, except at
 VGS = VDS = 1.2 V with L = 0.35 um, where it read 1.4 % (nfet_01v8) and 2.8 %
 (pfet_01v8_lvt) high.
 
-Known weaknesses of the models, noted once:
-
-* `.lib sf` in the combined library shifts the NMOS fast and the PMOS slow,
-  and `.lib fs` the reverse, contrary to the library's header comment. The
-  corner names here follow the library's sections.
-* pfet_01v8_lvt has no model bin below L = 0.35 um, so its tables start
-  there and leave out 0.25 um.
-* pfet_01v8 gm/ID falls with VGS and then rises again, by up to 10 % at
-  L = 0.15 um and up to 4 % at longer L in the ss, sf and fs tables. In deep
-  weak inversion it exceeds 1/(n UT) from n = 1 + gmb/gm by up to 8 %, where
-  the NMOS models stay 2 % to 6 % below that limit.
-
-ID is the channel current that the model reports, without junction leakage.
+A table starts at the device's shortest model length, so the
+pfet_01v8_lvt tables leave out 0.25 um. The models' known weaknesses are
+listed in the kit module. ID is the channel current that the model reports,
+without junction leakage.
 """
 
 from __future__ import annotations
@@ -41,59 +32,27 @@ import math
 import re
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from novum import kit
+from novum import config
+from novum.config import ConfigError, Corner
+from novum.equations import thermal_voltage
+from novum.kits import kit
 from novum.lookup import Table, TableError, load
+from novum.spice import SpiceError, printed
 
-DEVICES = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+DEVICES = kit.MODEL_LENGTH
 LENGTHS = (0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0)
 WIDTH = 5.0
 VGS_SWEEP = (0.0, 1.3, 0.025)
 VDS_SWEEP = (0.05, 1.3, 0.05)
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "focv_asi.limits.toml"
 
 # model quantity per table key, overlap terms added to cgg
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgso", "cgdo", "cgbo")
 KEYS = {"ID": ("id",), "GM": ("gm",), "GDS": ("gds",), "GMB": ("gmbs",), "VTH": ("vth",),
         "CGG": ("cgg", "cgso", "cgdo", "cgbo")}
-
-BOLTZMANN_OVER_Q = 8.617333262e-5
-
-
-LEVELS = ("nom", "high", "low")
-
-
-def corners(path: Path = LIMITS) -> list[dict]:
-    """The [[corner]] entries of a limits file; res and cap are nom where the entry leaves them out."""
-    try:
-        entries = tomllib.loads(Path(path).read_text())["corner"]
-        found = [{"name": str(c["name"]), "process": str(c["process"]), "temp": float(c["temp"]),
-                  "vdd": float(c["vdd"]), "res": str(c.get("res", "nom")), "cap": str(c.get("cap", "nom"))}
-                 for c in entries]
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read [[corner]] entries from {path}: {error}") from error
-    for corner in found:
-        if corner["process"] not in PROCESSES:
-            raise TableError(f"{path}: corner {corner['name']} has unknown process {corner['process']}")
-        if corner["res"] not in LEVELS or corner["cap"] not in LEVELS:
-            raise TableError(f"{path}: corner {corner['name']} has res {corner['res']} and cap {corner['cap']}, "
-                             f"expected one of {LEVELS}")
-    if not found or len({c["name"] for c in found}) != len(found):
-        raise TableError(f"{path}: no corners or repeated corner names")
-    return found
-
-
-def corner(name: str, path: Path = LIMITS) -> dict:
-    for entry in corners(path):
-        if entry["name"] == name:
-            return entry
-    raise TableError(f"corner {name} is not in {path}")
-
 
 def axis(start: float, stop: float, step: float) -> np.ndarray:
     count = round((stop - start) / step) + 1
@@ -107,22 +66,22 @@ def lengths(device: str) -> list[float]:
 
 
 def instance(device: str) -> str:
-    return f"@m.xdut.m{kit.PREFIX}{device}"
+    return kit.device_probe("xdut", device)
 
 
-def sweep_deck(device: str, entry: dict, lengths_um: list[float], vgs_sweep, vds_sweep) -> str:
+def sweep_deck(device: str, entry: Corner, lengths_um: list[float], vgs_sweep, vds_sweep) -> str:
     sign = -1 if device.startswith("p") else 1
     vgs = " ".join(f"{sign * value:g}" for value in vgs_sweep)
     vds = " ".join(f"{sign * value:g}" for value in vds_sweep)
     vectors = " ".join(["v(g)", "v(d)"] + [f"{instance(device)}[{q}]" for q in QUANTITIES])
     lines = [
-        f"* gm/ID sweep of {kit.PREFIX}{device} at {entry['name']}, {entry['temp']:g} C, W = {WIDTH:g} um",
-        f".lib {kit.library()} {entry['process']}",
-        f".temp {entry['temp']:g}",
+        f"* gm/ID sweep of {kit.model_name(device)} at {entry.name}, {entry.temp:g} C, W = {WIDTH:g} um",
+        *kit.model_lines(entry.process),
+        f".temp {entry.temp:g}",
         f".param length={lengths_um[0]:g}",
         "vgs g 0 0",
         "vds d 0 0",
-        f"xdut d g 0 0 {kit.PREFIX}{device} w={WIDTH:g} l={{length}} nf=1",
+        f"xdut d g 0 0 {kit.model_name(device)} w={WIDTH:g} l={{length}} nf=1",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -155,14 +114,14 @@ def read_sweep(path: Path, sign: int, vgs: np.ndarray, vds: np.ndarray) -> dict[
     return {q: grid[:, :, 3 + i] for i, q in enumerate(QUANTITIES)}
 
 
-def build(device: str, entry: dict, folder: Path, lengths_um: list[float] | None = None,
+def build(device: str, entry: Corner, folder: Path, lengths_um: list[float] | None = None,
           vgs_sweep=VGS_SWEEP, vds_sweep=VDS_SWEEP) -> Path:
     """Sweep one device at one corner and save DEVICE_CORNER.npz in folder."""
     lengths_um = lengths_um or lengths(device)
     if min(lengths_um) < DEVICES[device]:
         raise TableError(f"{device} has no model below L = {DEVICES[device]} um")
     vgs, vds = axis(*vgs_sweep), axis(*vds_sweep)
-    stem = f"{device}_{entry['name']}"
+    stem = f"{device}_{entry.name}"
     work = Path(folder) / "work" / stem
     for old in work.glob("sweep*.txt"):
         old.unlink()
@@ -182,26 +141,26 @@ def build(device: str, entry: dict, folder: Path, lengths_um: list[float] | None
 
     path = Path(folder) / f"{stem}.npz"
     np.savez_compressed(path, **arrays, L=np.array(lengths_um, dtype=float), VGS=vgs, VDS=vds,
-                        W=np.array(WIDTH), device=np.array(device), corner=np.array(entry["name"]),
-                        process=np.array(entry["process"]), temp=np.array(entry["temp"]))
+                        W=np.array(WIDTH), device=np.array(device), corner=np.array(entry.name),
+                        process=np.array(entry.process), temp=np.array(entry.temp))
     load(path)
     return path
 
 
 # spot check
 
-def operating_point(device: str, entry: dict, length: float, vgs: float, vds: float,
+def operating_point(device: str, entry: Corner, length: float, vgs: float, vds: float,
                     folder: Path, delta: float = 1e-3) -> dict[str, float]:
     """Direct .op of one device: drain current, and gm as a central difference of it."""
     sign = -1 if device.startswith("p") else 1
     deck = "\n".join([
-        f"* spot check of {kit.PREFIX}{device} at {entry['name']}, {entry['temp']:g} C, "
+        f"* spot check of {kit.model_name(device)} at {entry.name}, {entry.temp:g} C, "
         f"L = {length:g} um, VGS = {vgs:g} V, VDS = {vds:g} V",
-        f".lib {kit.library()} {entry['process']}",
-        f".temp {entry['temp']:g}",
+        *kit.model_lines(entry.process),
+        f".temp {entry.temp:g}",
         f"vgs g 0 {sign * vgs:g}",
         f"vds d 0 {sign * vds:g}",
-        f"xdut d g 0 0 {kit.PREFIX}{device} w={WIDTH:g} l={length:g} nf=1",
+        f"xdut d g 0 0 {kit.model_name(device)} w={WIDTH:g} l={length:g} nf=1",
         ".control",
         "set num_threads=1",
         "op",
@@ -214,9 +173,9 @@ def operating_point(device: str, entry: dict, length: float, vgs: float, vds: fl
         f"let difference_gm = (steps[2] - steps[0]) / {2 * delta:g}",
         "print difference_gm",
         "quit 0", ".endc", ".end", ""])
-    output = kit.ngspice(deck, Path(folder), f"spot_{device}_{entry['name']}")
-    return {"ID": kit.printed(output, "drain"), "GM": kit.printed(output, "difference_gm"),
-            "model_gm": kit.printed(output, "model_gm"), "GMB": kit.printed(output, "model_gmb")}
+    output = kit.ngspice(deck, Path(folder), f"spot_{device}_{entry.name}")
+    return {"ID": printed(output, "drain"), "GM": printed(output, "difference_gm"),
+            "model_gm": printed(output, "model_gm"), "GMB": printed(output, "model_gmb")}
 
 
 def compare(name: str, table_value: float, direct_value: float, tolerance: float) -> float:
@@ -241,11 +200,6 @@ SPOT_TOLERANCE = 0.01
 WEAK_TOLERANCE = 0.05
 
 
-def thermal_voltage(temp: float) -> float:
-    """kT/q in V at temp in C."""
-    return BOLTZMANN_OVER_Q * (temp + 273.15)
-
-
 def weak_inversion(table: Table, length: float, vgs: float, vds: float) -> dict[str, float]:
     """gm/ID against 1/(n UT), n = 1 + gmb/gm, UT = kT/q at the table's temperature."""
     gm_id = table.value("GM/ID", length, vgs, vds)
@@ -259,22 +213,24 @@ def check_weak_inversion(result: dict[str, float], tolerance: float = WEAK_TOLER
     return compare("weak-inversion gm/ID", result["gm_id"], result["limit"], tolerance)
 
 
-SPOT = {"device": "nfet_01v8_lvt", "corner": "tt", "length": 1.0, "vgs": 0.5, "vds": 0.6}
-WEAK = {"device": "nfet_01v8_lvt", "length": 1.0, "vgs": 0.0, "vds": 0.6}
+SPOT = {"device": kit.NMOS_LVT, "corner": "tt", "length": 1.0, "vgs": 0.5, "vds": 0.6}
+WEAK = {"device": kit.NMOS_LVT, "length": 1.0, "vgs": 0.0, "vds": 0.6}
 
 
-def matching(folder: Path, device: str, entry: dict) -> Table:
-    table = load(folder / f"{device}_{entry['name']}.npz")
+def matching(folder: Path, device: str, entry: Corner) -> Table:
+    table = load(folder / f"{device}_{entry.name}.npz")
     found = (table.device, table.corner, table.process, table.temp)
-    if found != (device, entry["name"], entry["process"], entry["temp"]):
+    if found != (device, entry.name, entry.process, entry.temp):
         raise TableError(f"{table.path} holds {found}, expected {device} at {entry}")
     return table
 
 
-def spot_check(folder: Path, limits: Path = LIMITS) -> list[str]:
+def spot_check(folder: Path, corners: list[Corner]) -> list[str]:
     """Table point against ngspice, and the weak-inversion limit; raises on a miss."""
     report = []
-    entry = corner(SPOT["corner"], limits)
+    entry = next((c for c in corners if c.name == SPOT["corner"]), None)
+    if entry is None:
+        raise TableError(f"no corner {SPOT['corner']} for the spot check")
     table = matching(Path(folder), SPOT["device"], entry)
     direct = operating_point(SPOT["device"], entry, SPOT["length"], SPOT["vgs"], SPOT["vds"],
                              Path(folder) / "work")
@@ -289,14 +245,14 @@ def spot_check(folder: Path, limits: Path = LIMITS) -> list[str]:
             error, status = value / direct[key] - 1, "FAIL"
         report.append(f"{key} = table {value:.6g} ngspice {direct[key]:.6g} error {error:+.3%} {status}")
 
-    for entry in corners(limits):
+    for entry in corners:
         weak_table = matching(Path(folder), WEAK["device"], entry)
         weak = weak_inversion(weak_table, WEAK["length"], WEAK["vgs"], WEAK["vds"])
         try:
             check_weak_inversion(weak)
             status = "pass"
         except TableError as miss:
-            misses.append(f"{entry['name']}: {miss}")
+            misses.append(f"{entry.name}: {miss}")
             status = "FAIL"
         report.append(f"weak gm/ID {weak_table.device} {weak_table.corner} {weak_table.temp:g} C = "
                       f"{weak['gm_id']:.4g} limit {weak['limit']:.4g} (n {weak['n']:.4f}, "
@@ -308,7 +264,7 @@ def spot_check(folder: Path, limits: Path = LIMITS) -> list[str]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m novum.tables")
-    parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--limits", type=Path, required=True)
     parser.add_argument("--out", type=Path, default=Path("build/tables"))
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("corners")
@@ -319,15 +275,16 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
+        corners = config.corners(args.limits)
         if args.command == "corners":
-            print(" ".join(c["name"] for c in corners(args.limits)))
+            print(" ".join(c.name for c in corners))
         elif args.command == "devices":
             print(" ".join(DEVICES))
         elif args.command == "build":
             match = re.fullmatch(r"(.+)_([^_]+)", args.stem)
             if not match or match.group(1) not in DEVICES:
                 raise TableError(f"not a DEVICE_CORNER stem: {args.stem}")
-            entry = corner(match.group(2), args.limits)
+            entry = config.corner(match.group(2), args.limits)
             start = time.monotonic()
             path = build(match.group(1), entry, args.out)
             table = load(path)
@@ -335,8 +292,8 @@ def main(argv: list[str] | None = None) -> int:
                   f"L {' '.join(f'{x:g}' for x in table.L)} um, {len(table.VGS)} x {len(table.VDS)} bias points, "
                   f"{time.monotonic() - start:.1f} s")
         else:
-            print("\n".join(spot_check(args.out, args.limits)))
-    except (TableError, kit.KitError) as error:
+            print("\n".join(spot_check(args.out, corners)))
+    except (TableError, ConfigError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

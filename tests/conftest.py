@@ -1,8 +1,15 @@
+from pathlib import Path
+
 import pytest
 
-from novum import sizing
+from novum import cells, config
+
+ROOT = Path(__file__).resolve().parents[1]
+PV = ROOT / "pv" / "asi.toml"
+LIMITS = ROOT / "signoff" / "focv_asi.limits.toml"
+TABLES = ROOT / "build" / "tables"
 
 
 @pytest.fixture(scope="session")
 def asi_result():
-    return sizing.size(sizing.ROOT / "pv" / "asi.toml")
+    return cells.size(config.pv_cell(PV), config.corners(LIMITS), TABLES)

@@ -1,16 +1,20 @@
 import pytest
 
-from novum import blocks
-from novum.blocks import MOS, Sizes
+from novum import gates
+from novum.cells import focv_bias, focv_sample_hold
+from novum.circuit import MOS, Cell
+from novum.sizing import Design
 
-SIZES = Sizes(bias_units=4, bias_unit_l=20.0, bias_diode=MOS(1, 4), tail=MOS(2, 4), pair=MOS(2, 4),
-              mirror=MOS(8, 2), second=MOS(40, 2), sink=MOS(5, 4), miller_side=16.0,
-              gate_n=MOS(0.42, 0.15), gate_p=MOS(0.8, 0.35), park_n=MOS(0.42, 0.15),
-              park_p=MOS(0.42, 0.35), hold_side=23.0)
+DESIGN = Design(None, [], sizes={
+    focv_bias.NAME: focv_bias.Sizes(units=4, unit_l=20.0, diode=MOS(1, 4)),
+    focv_sample_hold.NAME: focv_sample_hold.Sizes(
+        tail=MOS(2, 4), pair=MOS(2, 4), mirror=MOS(8, 2), second=MOS(40, 2), sink=MOS(5, 4), miller_side=16.0,
+        gate_n=MOS(0.42, 0.15), gate_p=MOS(0.8, 0.35), park_n=MOS(0.42, 0.15), park_p=MOS(0.42, 0.35),
+        hold_side=23.0)})
 
 
 def devices():
-    return [*blocks.bias(SIZES).flat(), *blocks.sample_hold(SIZES).flat()]
+    return [*focv_bias.build(DESIGN).flat(), *focv_sample_hold.build(DESIGN).flat()]
 
 
 def test_no_pfet_01v8_anywhere():
@@ -19,15 +23,15 @@ def test_no_pfet_01v8_anywhere():
 
 def test_logic_pull_ups_are_long():
     # phase drivers are D* and G*, the only PMOS whose source is VPV and whose gate is a logic net
-    pulls = [d for d in blocks.sample_hold(SIZES).devices if d.kind == "pmos" and d.name[0] in "DG"]
+    pulls = [d for d in focv_sample_hold.build(DESIGN).devices if d.kind == "pmos" and d.name[0] in "DG"]
     assert len(pulls) == 11
     assert all(d.l >= 1.0 for d in pulls)
-    pull_up = [d for d in blocks.buffer(SIZES).devices if d.name == "M8"]
+    pull_up = [d for d in focv_sample_hold.buffer(DESIGN.sizes[focv_sample_hold.NAME]).devices if d.name == "M8"]
     assert pull_up and pull_up[0].l >= 1.0
 
 
 def test_every_nmos_body_is_the_substrate():
-    for cell in (blocks.bias(SIZES), blocks.sample_hold(SIZES)):
+    for cell in (focv_bias.build(DESIGN), focv_sample_hold.build(DESIGN)):
         for device in cell.flat():
             if device.kind == "nmos":
                 assert device.pins["b"] == "VSS", device.name
@@ -36,15 +40,15 @@ def test_every_nmos_body_is_the_substrate():
 
 
 def test_buffer_feedback_goes_to_the_diode_side():
-    cell = blocks.sample_hold(SIZES)
+    cell = focv_sample_hold.build(DESIGN)
     flat = {d.name: d for d in cell.flat()}
     assert flat["XB_M1"].pins["g"] == "bout" and flat["XB_M3"].pins["d"] == flat["XB_M1"].pins["d"]
     assert flat["XB_M2"].pins["g"] == "VIN"
 
 
 def test_nand_stack_order():
-    cell = blocks.Cell("nand", ["A", "B", "C", "Y", "VPV", "VSS"])
-    blocks.nand(cell, "G", ["A", "B", "C"], "Y")
+    cell = Cell("nand", ["A", "B", "C", "Y", "VPV", "VSS"])
+    gates.nand(cell, "G", ["A", "B", "C"], "Y")
     pulls = [d for d in cell.devices if d.kind == "nmos"]
     assert pulls[0].pins["s"] == "VSS" and pulls[-1].pins["d"] == "Y"
     assert [d.pins["d"] for d in pulls[:-1]] == [d.pins["s"] for d in pulls[1:]]
@@ -52,7 +56,7 @@ def test_nand_stack_order():
 
 
 def test_unknown_device_fails():
-    cell = blocks.Cell("x", ["A", "VSS"])
+    cell = Cell("x", ["A", "VSS"])
     with pytest.raises(ValueError):
         cell.add("M1", "nfet_nokit", 1, 1, d="A", g="A", s="VSS", b="VSS")
     with pytest.raises(ValueError):

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from novum import kit
+from novum.kits import kit
+from novum.spice import Scope, SpiceError
 
 COMBINED = "sky130A/libs.tech/combined"
 
@@ -103,7 +104,7 @@ def test_garbled_resistor_model_fails(monkeypatch, tmp_path):
     garbled = real.replace("rhead0 = {188.2/(", "rhead0 = {188.2/(/")
     assert garbled != real
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, {"continuous/models_resistors.spice": garbled})))
-    with pytest.raises(kit.KitError, match="rhead0|parse"):
+    with pytest.raises(SpiceError, match="rhead0|parse"):
         kit.resistance(0.35, 70)
 
 
@@ -111,7 +112,7 @@ def test_truncated_capacitor_model_fails(monkeypatch, tmp_path):
     real = (kit.library().parent / "continuous/models_capacitors.spice").read_text()
     truncated = real[:real.index(".ends sky130_fd_pr__cap_mim_m3_1")]
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, {"continuous/models_capacitors.spice": truncated})))
-    with pytest.raises(kit.KitError, match="not closed"):
+    with pytest.raises(SpiceError, match="not closed"):
         kit.mim_capacitance(20, 20)
 
 
@@ -119,19 +120,19 @@ def test_undefined_parameter_fails(monkeypatch, tmp_path):
     real = (kit.library().parent / "continuous/parameters_cap_nom.spice").read_text()
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, {
         "continuous/parameters_cap_nom.spice": real.replace("sw_cap_mim_ca", "sw_cap_mim_xx")})))
-    with pytest.raises(kit.KitError, match="sw_cap_mim_ca"):
+    with pytest.raises(SpiceError, match="sw_cap_mim_ca"):
         kit.mim_capacitance(20, 20)
 
 
 @pytest.mark.parametrize("text", ["__import__('os')", "w.real", "[1, 2]", "max(1, 2)(3)", "1 +"])
 def test_unsafe_or_broken_expression_fails(text):
-    with pytest.raises(kit.KitError):
-        kit.Scope({"w": "1"}).evaluate(text)
+    with pytest.raises(SpiceError):
+        Scope({"w": "1"}).evaluate(text)
 
 
 def test_expression_evaluator():
-    scope = kit.Scope({"a": "{2*b}", "b": "max(1.5, 0.5) + sqrt(4)"})
+    scope = Scope({"a": "{2*b}", "b": "max(1.5, 0.5) + sqrt(4)"})
     assert scope.value("A") == pytest.approx(7.0)
     assert scope.evaluate("agauss(0, 1, 1) + log(1) - min(-1, 3)") == pytest.approx(1.0)
-    with pytest.raises(kit.KitError, match="itself"):
-        kit.Scope({"a": "a + 1"}).value("a")
+    with pytest.raises(SpiceError, match="itself"):
+        Scope({"a": "a + 1"}).value("a")

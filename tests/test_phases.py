@@ -1,15 +1,19 @@
 import pytest
+from conftest import LIMITS
 
-from novum import blocks, phases, sizing
+from novum import config, phases
+from novum.cells import focv_sample_hold
+from novum.config import Corner
 from novum.phases import PhaseError
+from novum.spice import SpiceError, measured
 
 PAIR = (("first",), ("second",))
 PICOSECOND = 1e-12
 
 
 @pytest.fixture(scope="module")
-def sizes(asi_result):
-    return asi_result.sizes
+def design(asi_result):
+    return asi_result
 
 
 # order check
@@ -71,14 +75,14 @@ def test_single_stage_is_no_order():
 def test_measurements_are_read():
     output = ("hold_tgb_rise       =  9.597529e-10 targ=  1.670146e-05 trig=  1.670050e-05\n"
               "en_minimum          =  1.140602e+00 at=  1.000130e-05\n")
-    values = phases.measured(output, ["hold_tgb_rise", "en_minimum", "hold_tg_fall"])
+    values = measured(output, ["hold_tgb_rise", "en_minimum", "hold_tg_fall"])
     assert values == {"hold_tgb_rise": 9.597529e-10, "en_minimum": 1.140602}
 
 
 def test_failed_measurement_is_undecided():
     output = (" meas tran hold_tg_fall trig v(CLK) val=0.6 fall=1 td=1.67e-05 "
               "targ v(xsh.tg) val=0.6 fall=1 td=1.67e-05 failed!\n")
-    values = phases.measured(output, ["hold_tg_fall"])
+    values = measured(output, ["hold_tg_fall"])
     assert values == {"hold_tg_fall": None}
     with pytest.raises(PhaseError, match="undecided"):
         phases.check({"tgb_rise": 1e-9, "tg_fall": values["hold_tg_fall"]}, (("tgb_rise",), ("tg_fall",)))
@@ -91,8 +95,8 @@ def test_failed_measurement_is_undecided():
     "hold_tgb_rise = 9.6e-10\nhold_tgb_rise = 9.7e-10",
 ])
 def test_garbled_measurement_fails(line):
-    with pytest.raises(PhaseError):
-        phases.measured(line, ["hold_tgb_rise"])
+    with pytest.raises(SpiceError):
+        measured(line, ["hold_tgb_rise"])
 
 
 @pytest.mark.parametrize("minimum", [None, 0.9 * 1.2, 0.0])
@@ -107,18 +111,18 @@ def test_en_without_power_down_takes_no_part():
     assert all(len(groups) >= 2 for groups in stages.values())
 
 
-def test_unknown_process_fails(sizes):
-    corner = sizing.Corner("nokit", "nokit", 1.2, 27.0, "nom", "nom")
+def test_unknown_process_fails(design):
+    corner = Corner("nokit", "nokit", 1.2, 27.0, "nom", "nom")
     with pytest.raises(PhaseError, match="nokit"):
-        phases.deck(sizes, corner)
+        phases.deck(design, corner)
 
 
 # simulation
 
 @pytest.mark.parametrize("name, enabled", [("ss", True), ("ff", True), ("tt", False)])
-def test_phase_order_in_simulation(sizes, tmp_path, name, enabled):
-    corner = phases.corner(name)
-    run = phases.run(sizes, corner, tmp_path, enabled)
+def test_phase_order_in_simulation(design, tmp_path, name, enabled):
+    corner = config.corner(name, LIMITS)
+    run = phases.run(design, corner, tmp_path, enabled)
     expected = phases.order(enabled)
     assert set(run.margins) == set(expected)
     for phase, margins in run.margins.items():
@@ -130,17 +134,17 @@ def test_phase_order_in_simulation(sizes, tmp_path, name, enabled):
         assert run.en_minimum > phases.EN_HIGH * corner.vdd
 
 
-def test_gate_closing_before_park_release_is_caught(sizes, tmp_path, monkeypatch):
+def test_gate_closing_before_park_release_is_caught(design, tmp_path, monkeypatch):
     """The transmission gate NAND is fed from ck1 instead of ck2, so tgb falls ahead of ck1b."""
-    original = blocks.sample_hold
+    original = focv_sample_hold.build
 
-    def early(sizes):
-        cell = original(sizes)
+    def early(design):
+        cell = original(design)
         for device in cell.devices:
             if device.name in ("GTN1", "GTP2"):
                 device.pins["g"] = "ck1"
         return cell
 
-    monkeypatch.setattr(blocks, "sample_hold", early)
+    monkeypatch.setattr(focv_sample_hold, "build", early)
     with pytest.raises(PhaseError, match="tgb_fall .* is not after ck1b_fall"):
-        phases.run(sizes, phases.corner("tt"), tmp_path)
+        phases.run(design, config.corner("tt", LIMITS), tmp_path)

@@ -1,20 +1,24 @@
 import numpy as np
 import pytest
+from conftest import LIMITS
 
-from novum import tables
+from novum import config, tables
+from novum.config import ConfigError, Corner
+from novum.equations import BOLTZMANN_OVER_Q
 from novum.lookup import TableError, load
 
-TT = {"name": "tt", "process": "tt", "temp": 27.0}
+TT = Corner("tt", "tt", 1.2, 27.0)
 
 
 def test_corners_of_limits_file():
-    found = tables.corners()
-    assert [c["name"] for c in found] == ["tt", "ss", "ff", "sf", "fs"]
-    assert [c["temp"] for c in found] == [27, -20, 70, -20, -20]
-    assert tables.corner("ff")["process"] == "ff"
-    assert (tables.corner("ss")["res"], tables.corner("tt")["res"], tables.corner("ff")["cap"]) == ("high", "nom", "low")
-    with pytest.raises(TableError):
-        tables.corner("nokit")
+    found = config.corners(LIMITS)
+    assert [c.name for c in found] == ["tt", "ss", "ff", "sf", "fs"]
+    assert [c.temp for c in found] == [27, -20, 70, -20, -20]
+    assert config.corner("ff", LIMITS).process == "ff"
+    levels = (config.corner("ss", LIMITS).res, config.corner("tt", LIMITS).res, config.corner("ff", LIMITS).cap)
+    assert levels == ("high", "nom", "low")
+    with pytest.raises(ConfigError):
+        config.corner("nokit", LIMITS)
 
 
 @pytest.mark.parametrize("text", [
@@ -30,13 +34,13 @@ def test_corners_of_limits_file():
 def test_garbled_limits_fail(tmp_path, text):
     path = tmp_path / "limits.toml"
     path.write_text(text)
-    with pytest.raises(TableError):
-        tables.corners(path)
+    with pytest.raises(ConfigError):
+        config.corners(path)
 
 
 def test_missing_limits_fail(tmp_path):
-    with pytest.raises(TableError):
-        tables.corners(tmp_path / "limits.toml")
+    with pytest.raises(ConfigError):
+        config.corners(tmp_path / "limits.toml")
 
 
 def test_lengths():
@@ -69,7 +73,7 @@ def test_small_table_against_operating_point(tmp_path):
 
 
 def test_pmos_table_in_magnitudes(tmp_path):
-    corner = {"name": "ff", "process": "ff", "temp": 70.0}
+    corner = Corner("ff", "ff", 1.25, 70.0)
     table = load(tables.build("pfet_01v8_lvt", corner, tmp_path, [1.0], (0.5, 0.7, 0.1), (0.3, 0.5, 0.2)))
     for key in ("ID", "GM", "GDS", "CGG", "VTH", "GMB"):
         assert np.all(table.data[key] > 0), key
@@ -97,7 +101,7 @@ def test_compare_without_valid_values_fails(values):
 
 def weak_table(tmp_path, ratio):
     """One-point table whose gm/ID is ratio times 1/(n UT), with n = 1.25 at 27 C."""
-    thermal = tables.BOLTZMANN_OVER_Q * 300.15
+    thermal = BOLTZMANN_OVER_Q * 300.15
     shape = np.ones((1, 1, 1))
     path = tmp_path / f"weak_{ratio}.npz"
     np.savez(path, ID=1e-9 * shape, GM=1e-9 * ratio / (1.25 * thermal) * shape,
@@ -124,13 +128,13 @@ def test_weak_inversion_inside_tolerance_passes(tmp_path, ratio):
 
 def test_spot_check_without_tables_fails(tmp_path):
     with pytest.raises(TableError, match="not found"):
-        tables.spot_check(tmp_path)
+        tables.spot_check(tmp_path, config.corners(LIMITS))
 
 
 def test_spot_check_on_garbled_table_fails(tmp_path):
     (tmp_path / "nfet_01v8_lvt_tt.npz").write_text("ID GM")
     with pytest.raises(TableError):
-        tables.spot_check(tmp_path)
+        tables.spot_check(tmp_path, config.corners(LIMITS))
 
 
 def test_garbled_sweep_output_fails(tmp_path):
@@ -154,7 +158,7 @@ def test_garbled_sweep_output_fails(tmp_path):
 
 
 def test_cli_rejects_unknown_stem(capsys):
-    assert tables.main(["--out", "unused", "build", "nokit_tt"]) == 1
+    assert tables.main(["--limits", str(LIMITS), "--out", "unused", "build", "nokit_tt"]) == 1
     assert "DEVICE_CORNER" in capsys.readouterr().err
 
 
@@ -162,4 +166,4 @@ def test_spot_check_on_table_of_another_corner_fails(tmp_path):
     table = tables.build("nfet_01v8_lvt", TT, tmp_path, [1.0], (0.0, 0.1, 0.1), (0.6, 0.7, 0.1))
     table.rename(tmp_path / "nfet_01v8_lvt_ss.npz")
     with pytest.raises(TableError, match="expected"):
-        tables.matching(tmp_path, "nfet_01v8_lvt", tables.corner("ss"))
+        tables.matching(tmp_path, "nfet_01v8_lvt", config.corner("ss", LIMITS))

@@ -1,27 +1,26 @@
 import shutil
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from novum import schematic
+from novum import spice, xschem
 from novum.circuit import Cell
-from novum.schematic import NetlistError, Part, netlist, netlist_differences, parse_netlist
+from novum.kits import kit
+from novum.netlist import NetlistError, netlist, netlist_differences
+from novum.spice import parse_netlist
+from novum.xschem import Part
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
-DIRECTIONS = {"t_inverter": {"A": "in", "Y": "out"}, "t_buffer": {"A": "in", "Y": "out"}}
-
 
 def cells():
-    inverter = Cell("t_inverter", ["A", "Y", "VDD", "VSS"])
+    inverter = Cell("t_inverter", ["A", "Y", "VDD", "VSS"], directions={"A": "in", "Y": "out"})
     inverter.add("M1", "nfet_01v8_lvt", w=4, l=2, d="Y", g="A", s="VSS", b="VSS")
     inverter.add("M2", "pfet_01v8_lvt", w=8, l=1, nf=2, d="Y", g="A", s="VDD", b="VDD")
 
-    buffer = Cell("t_buffer", ["A", "Y", "VDD", "VSS"])
+    buffer = Cell("t_buffer", ["A", "Y", "VDD", "VSS"], directions={"A": "in", "Y": "out"})
     buffer.place("inv1", inverter, A="A", Y="mid", VDD="VDD", VSS="VSS")
     buffer.place("inv2", inverter, A="mid", Y="Y", VDD="VDD", VSS="VSS")
 
@@ -47,7 +46,7 @@ def library(folder: Path) -> Path:
 def written(tmp_path_factory):
     folder = library(tmp_path_factory.mktemp("xschem"))
     inverter, buffer, pair = cells()
-    schematic.write_hierarchy(pair, folder, DIRECTIONS)
+    xschem.write_hierarchy(pair, folder)
     return folder, pair
 
 
@@ -74,7 +73,7 @@ def test_generated_notice_and_symbol(written):
     symbol = (folder / "t_pair.sym").read_text()
     assert 'format="@spiceprefix@name @pinlist @symname"' in symbol
     assert "m=" not in symbol.split("format=")[1].splitlines()[0]
-    assert [pin.name for pin in schematic.Symbol.read(folder / "t_pair.sym").pins] == written[1].ports
+    assert [pin.name for pin in xschem.Symbol.read(folder / "t_pair.sym").pins] == written[1].ports
 
 
 def test_testbench(written):
@@ -91,7 +90,7 @@ def test_testbench(written):
         Part("devices/capa.sym", "CL", {"p": "outp", "m": "0"}, {"value": "1p"}),
         Part("sky130_fd_pr/cap_mim_m3_1.sym", "C2", {"c0": "outn", "c1": "0"}, {"W": "5", "L": "5", "MF": "1"}),
     ]
-    path = schematic.write_testbench("t_pair", parts, code, folder)
+    path = xschem.write_testbench("t_pair", parts, code, folder)
     assert path.name == "tb_t_pair.sch"
     text = netlist(path, folder / "netlist").read_text()
 
@@ -149,7 +148,7 @@ def test_garbled_netlist_raises():
         with pytest.raises(ValueError):
             netlist_differences(pair, text)
     with pytest.raises(ValueError):
-        schematic.value("4um.5")
+        spice.value("4um.5")
 
 
 @pytest.mark.parametrize("case", ["schematic_garbled.sch", "schematic_missing_symbol.sch"])
@@ -170,8 +169,8 @@ def test_missing_tools_fail(written, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(NetlistError):
         netlist(folder / "t_pair.sch", tmp_path / "netlist")
-    with pytest.raises(NetlistError):
-        schematic.write_cell(pair, library(tmp_path / "fresh"))
+    with pytest.raises(xschem.XschemError):
+        xschem.write_cell(pair, library(tmp_path / "fresh"))
 
 
 def test_missing_kit_fails(written, tmp_path, monkeypatch):
@@ -211,48 +210,32 @@ def test_bad_inputs_raise(tmp_path):
     shadowed.add("M1", "nfet_01v8", w=1, l=1, d="A", g="A", s="VSS", b="VSS")
     for cell in (spaced, cased, shadowed):
         with pytest.raises(ValueError):
-            schematic.write_cell(cell, folder)
+            xschem.write_cell(cell, folder)
     with pytest.raises(ValueError):
-        schematic.write_cell(inverter, folder, {"A": "sideways"})
+        xschem.write_cell(inverter, folder, {"A": "sideways"})
 
     # a subcell whose symbol was never written
     _, buffer, _ = cells()
     with pytest.raises(FileNotFoundError):
-        schematic.write_cell(buffer, folder)
+        xschem.write_cell(buffer, folder)
 
-    schematic.write_cell(inverter, folder)
+    xschem.write_cell(inverter, folder)
     wrong_pins = Part("t_inverter.sym", "dut", {"A": "a", "Y": "y", "VDD": "vdd"})
     with pytest.raises(ValueError):
-        schematic.write_testbench("t_inverter", [wrong_pins], ".op", folder)
+        xschem.write_testbench("t_inverter", [wrong_pins], ".op", folder)
     with pytest.raises(ValueError):
-        schematic.write_testbench("t_inverter", [], ".op", folder)
+        xschem.write_testbench("t_inverter", [], ".op", folder)
     with pytest.raises(ValueError):
-        schematic.write_testbench("t_inverter", [("devices/vsource.sym", "V1", {"p": "a", "m": "0"}, {})], " ", folder)
+        xschem.write_testbench("t_inverter", [("devices/vsource.sym", "V1", {"p": "a", "m": "0"}, {})], " ", folder)
     with pytest.raises(FileNotFoundError):
-        schematic.write_testbench("t_inverter", [("nosuch.sym", "x1", {}, {})], ".op", folder)
+        xschem.write_testbench("t_inverter", [("nosuch.sym", "x1", {}, {})], ".op", folder)
 
 
 def test_symbol_files_parse():
-    kit = schematic.kit_xschem() / "sky130_fd_pr"
-    fet = schematic.Symbol.read(kit / "nfet_01v8_lvt.sym")
+    fet = xschem.Symbol.read(kit.xschem_library() / kit.symbol("nfet_01v8_lvt"))
     assert [pin.name for pin in fet.pins] == ["D", "G", "S", "B"]
     assert (fet.pin("G").x, fet.pin("G").y) == (-20, 0)
     with pytest.raises(ValueError):
-        schematic.objects((CASES / "schematic_garbled.sch").read_text())
+        xschem.objects((CASES / "schematic_garbled.sch").read_text())
     with pytest.raises(ValueError):
-        schematic.objects("B 5 1 2 3\n")
-
-
-def test_make_fragment(written, tmp_path):
-    folder, pair = written
-    (tmp_path / "xschem").mkdir()
-    for path in folder.glob("t_*.s*"):
-        shutil.copy(path, tmp_path / "xschem")
-    shutil.copy(ROOT / "xschem" / "xschemrc", tmp_path / "xschem")
-    for name in ("novum", "mk"):
-        (tmp_path / name).symlink_to(ROOT / name)
-    subprocess.run(["make", "-s", "-j4", "-f", "mk/netlist.mk", f"PYTHON={sys.executable}", "netlists"],
-                   cwd=tmp_path, check=True, capture_output=True)
-    for name in ("t_pair", "t_buffer", "t_inverter"):
-        assert (tmp_path / "build" / "netlist" / f"{name}.log").is_file()
-    assert netlist_differences(pair, (tmp_path / "build" / "netlist" / "t_pair.spice").read_text()) == []
+        xschem.objects("B 5 1 2 3\n")

@@ -1,0 +1,321 @@
+"""focv_sample_hold: buffer, transmission gate and hold capacitor, with their phase drivers."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from novum import benches
+from novum import equations as eq
+from novum.cells import focv_bias as bias
+from novum.circuit import MOS, Cell
+from novum.gates import DELAY_N, DELAY_P, LOGIC_N, LOGIC_P, inverter, nand, switch
+from novum.kits import kit
+from novum.sizing import (SWITCH_VDS, Design, Devices, SizingError, channel_charge, fingers, off_current,
+                          overlap_per_width)
+from novum.xschem import Part, write_testbench
+
+NAME = "focv_sample_hold"
+PORTS = {"VPV": "inout", "CLK": "in", "PD_EN": "in", "VIN": "in", "NBIAS": "in", "VSAH": "out", "VSS": "inout"}
+BUFFER = "focv_buffer"
+BUFFER_PORTS = {"VPV": "inout", "INP": "in", "INN": "in", "OUT": "out", "TAIL": "in", "EN": "in", "VSS": "inout"}
+
+# nets that testbenches and layout faults probe, labelled in the top cell
+PROBES = ("bout",)
+BENCHES = ("tb_sample",)
+
+# input of the sample testbench
+SAMPLE_LOW, SAMPLE_HIGH, SAMPLE_FREQUENCY = 0.73, 0.87, 10e3
+
+# sample-error allocations
+LAG = 1.0e-3
+INJECTION = 0.7e-3
+DROOP = 0.1e-3
+KICK = 0.5e-3
+
+# design choices
+PAIR_L, MIRROR_L = 4.0, 2.0
+TAIL_UNITS, SINK_UNITS = 2, 5
+PAIR_GM_ID = 20.0
+GATE_P_L, GATE_N = 0.35, MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.NMOS_LVT])
+PARK_N = MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.NMOS_LVT])
+PARK_P = MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.PMOS_LVT])
+GATE_SHARE = 0.35
+KICK_PAIR = MOS(4.0, 2.0)
+MILLER_SHARE = 0.5
+HEADROOM = 0.1
+
+
+@dataclass
+class Sizes:
+    tail: MOS
+    pair: MOS
+    mirror: MOS
+    second: MOS
+    sink: MOS
+    miller_side: float
+    gate_n: MOS
+    gate_p: MOS
+    park_n: MOS
+    park_p: MOS
+    hold_side: float
+
+
+# sizing
+
+def switch_injection(devices: Devices, gate_p: MOS, gate_n: MOS, level: float) -> float:
+    """Net charge on the hold node when the gate opens at the given level.
+
+    The PMOS gate rises and leaves positive charge, the NMOS gate falls and
+    takes some back.
+    """
+    supply = devices.corner.vdd
+    pmos, nmos = devices[kit.PMOS_LVT], devices[kit.NMOS_LVT]
+    positive = eq.switch_charge(channel_charge(pmos, gate_p.l, gate_p.w, level),
+                                overlap_per_width(pmos) * gate_p.w, supply)
+    negative = eq.switch_charge(channel_charge(nmos, gate_n.l, gate_n.w, supply - level),
+                                overlap_per_width(nmos) * gate_n.w, supply)
+    return abs(positive - negative)
+
+
+def gate_conductance(devices: Devices, level: float) -> float:
+    """On-conductance per um of the PMOS of the transmission gate at the given level."""
+    pmos = devices[kit.PMOS_LVT]
+    return pmos.value("ID/W", GATE_P_L, level, SWITCH_VDS) / SWITCH_VDS
+
+
+def leakage(devices: Devices, gate_p: MOS, gate_n: MOS, level: float, vds: float) -> float:
+    """Off-current of the transmission gate into the hold node at the given level.
+
+    The PMOS gate sits at VPV and the NMOS gate at VSS, so both are reverse
+    biased; vds is the far side's largest distance from the hold node.
+    """
+    supply = devices.corner.vdd
+    return (off_current(devices[kit.PMOS_LVT], gate_p.l, gate_p.w, supply - level, vds)
+            + off_current(devices[kit.NMOS_LVT], gate_n.l, gate_n.w, level, vds))
+
+
+def comparator_kick(devices: Devices) -> float:
+    """Kick charge of the comparator's input pair on the hold node.
+
+    Until the comparator is sized, its pair is taken as the W 4 L 2 input
+    device of the plan. Its drains stay biased in both phases, so the step
+    that its overlap carries when the later stages wake is taken as a quarter
+    of the supply.
+    """
+    nmos = devices[kit.NMOS_LVT]
+    return overlap_per_width(nmos) * KICK_PAIR.w * devices.corner.vdd / 4
+
+
+def size(design: Design) -> None:
+    all_corners = design.corners
+    figures: dict = {}
+
+    # time constants from the tracking-lag allocation
+    slope = eq.input_slope(SAMPLE_LOW, SAMPLE_HIGH, SAMPLE_FREQUENCY)
+    total = eq.lag_time(LAG, slope)
+    gate_time, loop_time = GATE_SHARE * total, (1 - GATE_SHARE) * total
+    figures.update(slope_v_per_us=slope * 1e-6, lag_time_ns=total * 1e9)
+
+    # hold capacitor and transmission gate, solved together
+    capacitance = 1e-12
+    for _ in range(20):
+        conductance = min(gate_conductance(d, SAMPLE_LOW) for d in all_corners)
+        gate_p = MOS(max(kit.FINGER_WIDTH, eq.on_width(gate_time / capacitance, conductance)), GATE_P_L)
+        injection = max(switch_injection(d, gate_p, GATE_N, level)
+                        for d in all_corners for level in (SAMPLE_LOW, SAMPLE_HIGH))
+        leak = max(leakage(d, gate_p, GATE_N, level, slope * benches.HOLD_TIME)
+                   for d in all_corners for level in (SAMPLE_LOW, SAMPLE_HIGH))
+        kick = max(comparator_kick(d) for d in all_corners)
+        updated, limiting = eq.hold_capacitor(injection, kick, leak, benches.HOLD_TIME, INJECTION, KICK, DROOP)
+        if abs(updated / capacitance - 1) < 1e-4:
+            break
+        capacitance = updated
+    else:
+        raise SizingError("hold capacitor and transmission gate did not converge")
+    density, width_term = kit.mim_terms("nom")
+    hold_side = eq.mim_side(capacitance, density, width_term)
+    figures.update(hold_pf=capacitance * 1e12, hold_set_by=limiting, injection_fc=injection * 1e15,
+                   kick_fc=kick * 1e15,
+                   leakage_pa=leak * 1e12, gate_r_kohm=1e-3 / (conductance * gate_p.w))
+
+    # Miller capacitor and the pair gm it needs
+    miller = MILLER_SHARE * capacitance
+    miller_side = eq.mim_side(miller, density, width_term)
+    gm_needed = eq.tracking_gm(miller, loop_time)
+    figures.update(miller_pf=miller * 1e12, gm_needed_us=gm_needed * 1e6)
+
+    # bias resistor: scale it until the pair has gm_needed at its slowest corner
+    typical = design.typical
+    resistance = 3e6
+    for _ in range(30):
+        reference = bias.diode_current(typical, resistance, typical.corner.vdd)
+        pair_density = typical[kit.NMOS_LVT].sizing(PAIR_GM_ID, PAIR_L, 0.3)[1]
+        pair_w = TAIL_UNITS * reference / 2 / pair_density
+        gms = {}
+        for devices in all_corners:
+            c = devices.corner
+            for coefficients in (False, True):
+                current = TAIL_UNITS * bias.reference_current(devices, resistance, coefficients) / 2
+                vgs = devices.vgs(kit.NMOS_LVT, current / pair_w, PAIR_L, 0.3)
+                gm = devices[kit.NMOS_LVT].value("GM/ID", PAIR_L, vgs, 0.3) * current
+                key = c.name + ("" if coefficients else " (no tc)")
+                gms[key] = gm
+        slowest = min(gms, key=gms.get)
+        ratio = gms[slowest] / gm_needed
+        if abs(ratio - 1) < 1e-3:
+            break
+        resistance *= ratio ** 1.5
+    else:
+        raise SizingError("bias resistor did not converge")
+    design.bias_resistance = resistance
+    figures.update(reference_na=reference * 1e9, resistance_mohm=resistance * 1e-6,
+                   slowest_gm_corner=slowest, pair_gm_us={k: round(v * 1e6, 3) for k, v in gms.items()})
+
+    # mirror wide enough that the pair stays saturated at the top of the input range
+    mirror_w = 1.0
+    margins = {}
+    for devices in all_corners:
+        c = devices.corner
+        current = TAIL_UNITS * bias.reference_current(devices, resistance) / 2
+        vgs_pair = devices.vgs(kit.NMOS_LVT, current / pair_w, PAIR_L, 0.3)
+        source_high = SAMPLE_HIGH - vgs_pair
+        source_low = SAMPLE_LOW - vgs_pair
+        vsg_max = c.vdd - source_high - HEADROOM
+        density_max = devices[kit.PMOS_LVT].value("ID/W", MIRROR_L, vsg_max, vsg_max)
+        mirror_w = max(mirror_w, current / density_max)
+        margins[c.name] = round(source_low, 3)
+    if min(margins.values()) < HEADROOM:
+        raise SizingError(f"tail headroom at the bottom of the input range: {margins}")
+    mirror_w = math.ceil(mirror_w * 10) / 10
+    figures.update(mirror_w=mirror_w, tail_vds=margins)
+
+    # second stage for zero systematic offset at tt
+    current = TAIL_UNITS * reference / 2
+    vsg = typical.vgs(kit.PMOS_LVT, current / mirror_w, MIRROR_L)
+    second_current = SINK_UNITS * reference
+    out = typical[kit.PMOS_LVT].value("ID/W", MIRROR_L, vsg, typical.corner.vdd - 0.8)
+    second_w = eq.second_stage_width(mirror_w, out, second_current)
+    gm2 = typical[kit.PMOS_LVT].value("GM/ID", MIRROR_L, vsg, typical.corner.vdd - 0.8) * second_current
+    figures.update(second_w=second_w, gm2_us=gm2 * 1e6,
+                   gm2_needed_us=eq.phase_margin_gm(gm_needed, capacitance, miller) * 1e6)
+
+    design.sizes[NAME] = Sizes(
+        tail=MOS(TAIL_UNITS * bias.DIODE_W, bias.BIAS_L), pair=fingers(pair_w, PAIR_L),
+        mirror=fingers(mirror_w, MIRROR_L), second=fingers(second_w, MIRROR_L),
+        sink=MOS(SINK_UNITS * bias.DIODE_W, bias.BIAS_L), miller_side=round(miller_side, 2), gate_n=GATE_N,
+        gate_p=fingers(gate_p.w, gate_p.l), park_n=PARK_N, park_p=PARK_P, hold_side=round(hold_side, 2))
+    design.figures[NAME] = figures
+
+
+# circuit
+
+def buffer(sizes: Sizes) -> Cell:
+    """Two-stage Miller OTA, inverting input on the diode side of the mirror."""
+    cell = Cell(BUFFER, list(BUFFER_PORTS), directions=BUFFER_PORTS)
+    p, m, t, s, k = sizes.pair, sizes.mirror, sizes.tail, sizes.second, sizes.sink
+    cell.add("M1", kit.NMOS_LVT, p.w, p.l, p.nf, d="n1", g="INN", s="src", b="VSS")
+    cell.add("M2", kit.NMOS_LVT, p.w, p.l, p.nf, d="n2", g="INP", s="src", b="VSS")
+    cell.add("M3", kit.PMOS_LVT, m.w, m.l, m.nf, d="n1", g="n1", s="VPV", b="VPV")
+    cell.add("M4", kit.PMOS_LVT, m.w, m.l, m.nf, d="n2", g="n1", s="VPV", b="VPV")
+    cell.add("M5", kit.NMOS, t.w, t.l, t.nf, d="src", g="TAIL", s="VSS", b="VSS")
+    cell.add("M6", kit.PMOS_LVT, s.w, s.l, s.nf, d="OUT", g="n2", s="VPV", b="VPV")
+    cell.add("M7", kit.NMOS, k.w, k.l, k.nf, d="OUT", g="TAIL", s="VSS", b="VSS")
+    cell.add("CC", kit.CAPACITOR, sizes.miller_side, sizes.miller_side, c0="n2", c1="OUT")
+
+    # with the tails cut, n2 is pulled up so that M6 stays off
+    cell.add("M8", LOGIC_P[0], *LOGIC_P[1:], d="n2", g="EN", s="VPV", b="VPV")
+    return cell
+
+
+def build(design: Design) -> Cell:
+    """The sample-and-hold of the design's sizes.
+
+    CLK is delayed through four inverters (ck1 after two, ck2 after four).
+    The transmission gate closes on CLK and ck2 together, so it opens first
+    at the falling edge and closes last at the rising one. The tails run on
+    CLK or ck1 (or always, with PD_EN low), and the buffer output is parked
+    at VIN while ck1 is low.
+    """
+    sizes: Sizes = design.sizes[NAME]
+    buf = buffer(sizes)
+    cell = Cell(NAME, list(PORTS), directions=PORTS)
+
+    # phase drivers
+    inverter(cell, "D1", "CLK", "ck0b", n=DELAY_N, p=DELAY_P)
+    inverter(cell, "D2", "ck0b", "ck1", n=DELAY_N, p=DELAY_P)
+    inverter(cell, "D3", "ck1", "ck1b", n=DELAY_N, p=DELAY_P)
+    inverter(cell, "D4", "ck1b", "ck2", n=DELAY_N, p=DELAY_P)
+    nand(cell, "GT", ["CLK", "ck2"], "tgb")
+    inverter(cell, "GI", "tgb", "tg")
+    nand(cell, "GE", ["ck0b", "ck1b", "PD_EN"], "en")
+    inverter(cell, "GB", "en", "enb")
+
+    # tail power-down
+    switch(cell, "MT", "tailg", "NBIAS", on="en", off="enb", n=MOS(*LOGIC_N[1:]),
+           p=MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.PMOS_LVT]))
+    cell.add("MTD", LOGIC_N[0], *LOGIC_N[1:], d="tailg", g="enb", s="VSS", b="VSS")
+
+    cell.place("XB", buf, VPV="VPV", INP="VIN", INN="bout", OUT="bout", TAIL="tailg", EN="en", VSS="VSS")
+
+    # output park and transmission gate
+    switch(cell, "MK", "bout", "VIN", on="ck1b", off="ck1", n=sizes.park_n, p=sizes.park_p)
+    switch(cell, "MG", "bout", "VSAH", on="tg", off="tgb", n=sizes.gate_n, p=sizes.gate_p)
+    cell.add("CH", kit.CAPACITOR, sizes.hold_side, sizes.hold_side, c0="VSAH", c1="VSS")
+    return cell
+
+
+# testbenches
+
+FIRST_HOLD = 10
+HOLDS = 10
+
+
+def sample_code() -> str:
+    """Sample error of every hold over the second input period.
+
+    error_mv = VSAH at the end of hold k minus VIN at the falling edge before it
+    """
+    middle = (SAMPLE_LOW + SAMPLE_HIGH) / 2
+    amplitude = (SAMPLE_HIGH - SAMPLE_LOW) / 2
+    period, sample = benches.PERIOD, benches.SAMPLE_TIME
+    stop = (FIRST_HOLD + HOLDS) * period
+    return f"""* sample error of focv_sample_hold, biased by focv_bias
+.param vin_mid={middle:g} vin_amp={amplitude:g} vin_freq={SAMPLE_FREQUENCY:g}
+.param period={period:g} sample={sample:g}
+.ic v(VSAH)={middle:g}
+.control
+set num_threads=1
+tran 10n {stop + 10e-9:g}
+let k = {FIRST_HOLD}
+while k < {FIRST_HOLD + HOLDS}
+  let fall = {period:g} * k + {sample:g}
+  let rise = {period:g} * (k + 1)
+  meas tran vin_fall find v(VIN) at=$&fall
+  meas tran vsah_end find v(VSAH) at=$&rise
+  let error_mv = (vsah_end - vin_fall) * 1000
+  print error_mv
+  let k = k + 1
+end
+quit 0
+.endc
+"""
+
+
+def sample(folder: Path) -> Path:
+    parts = [
+        Part(f"{bias.NAME}.sym", "XBIAS", {"VPV": "VPV", "NBIAS": "NBIAS", "VSS": "0"}, {}),
+        Part(f"{NAME}.sym", "XSH",
+             {"VPV": "VPV", "CLK": "CLK", "PD_EN": "PD_EN", "VIN": "VIN", "NBIAS": "NBIAS",
+              "VSAH": "VSAH", "VSS": "0"}, {}),
+        benches.supply("VPV", "VPV"),
+        benches.supply("VPD", "PD_EN"),
+        benches.clock_source(),
+        benches.supply("VIN", "VIN", "SIN({vin_mid} {vin_amp} {vin_freq})"),
+    ]
+    return write_testbench("sample", parts, sample_code(), folder)
+
+
+def testbenches(design: Design, folder: Path) -> list[Path]:
+    return [sample(folder)]

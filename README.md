@@ -36,7 +36,9 @@ the project's one list of unmet figures.
 
 | path | contents |
 |---|---|
-| novum/ | the package: kit, tables, lookup, equations, sizing, cell builders, schematic, testbench and layout writers |
+| novum/ | the package: tables, lookup, equations, the SPICE reader and ngspice runner, the xschem, netlist and layout writers |
+| novum/kits/ | one module a process kit (sky130.py): models, devices, limits, resistor and MIM terms, symbols, magicrc |
+| novum/cells/ | one module a block: its sizes, sizing step, transistor-level builder, ports and testbenches |
 | pv/ | PV cell descriptions |
 | xschem/ | the xschem library: xschemrc and the generated schematics and symbols |
 | magic/ | Magic Tcl procedures and the generated layout scripts |
