@@ -18,9 +18,9 @@ Ports
      - direction
      - function
    * - focv_sample_hold
-     - VPV
+     - VDD
      - supply
-     - PV node, 1.15 V to 1.25 V
+     - controller supply, 1.15 V to 1.25 V
    * -
      - CLK
      - input
@@ -46,20 +46,20 @@ Ports
      - ground
      - ground and substrate
    * - focv_bias
-     - VPV, VSS
+     - VDD, VSS
      - supply
      -
    * -
      - NBIAS
      - output
-     - gate of the diode-connected nfet_01v8 fed by the resistor from VPV
+     - gate of the diode-connected nfet_01v8 fed by the resistor from VDD
 
 The buffer output is labelled bout in the layout so that testbenches can probe it.
 
 Circuit
 -------
 
-focv_bias is a chain of res_xhigh_po_0p35 units from VPV into a diode-connected nfet_01v8
+focv_bias is a chain of res_xhigh_po_0p35 units from VDD into a diode-connected nfet_01v8
 (W 1 L 4). Every tail in the controller is one or more copies of that diode, so the
 currents follow the reference.
 
@@ -68,7 +68,7 @@ drives the pfet_01v8_lvt mirror M3 and M4, and the feedback enters on the diode 
 so that the pfet_01v8_lvt common-source stage M6 inverts once around the loop. M5 and the
 second-stage sink M7 are nfet_01v8 copies of the bias diode. The Miller capacitor CC is a
 cap_mim_m3_1 from the first-stage output to the buffer output. When the tails are cut, the
-pull-up M8 (pfet_01v8_lvt, L 1 um) takes the gate of M6 to VPV, because a floating gate
+pull-up M8 (pfet_01v8_lvt, L 1 um) takes the gate of M6 to VDD, because a floating gate
 let M6 drive the parked output up to about 1.1 V and fight the park switch.
 
 The power-down acts on the tail gates, as the plan asks. The local tail gate tailg is
@@ -78,7 +78,7 @@ switch gate only 1.15 V.
 
 The transmission gate MG and the park switch MK use pfet_01v8_lvt and nfet_01v8_lvt. At
 the 0.73 V to 0.87 V input range the PMOS carries nearly all the conduction, because its
-gate swings to VSS while the NMOS gate reaches only VPV.
+gate swings to VSS while the NMOS gate reaches only VDD.
 
 Phase drivers
 -------------

@@ -19,10 +19,10 @@ set values {
 }
 
 source magic/novum.tcl
-novum::begin focv_bias {VPV NBIAS VSS}
+novum::begin focv_bias {VDD NBIAS VSS}
 
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R1 {*}[dict get $values R1] {*}[novum::style res top]
-novum::device R1 res top {r0 VPV r1 r1 sub VSS}
+novum::device R1 res top {r0 VDD r1 r1 sub VSS}
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R2 {*}[dict get $values R2] {*}[novum::style res top]
 novum::device R2 res top {r0 r1 r1 r2 sub VSS}
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R3 {*}[dict get $values R3] {*}[novum::style res top]
@@ -50,6 +50,6 @@ novum::device MD nmos bottom {d NBIAS g NBIAS s VSS b VSS}
 
 novum::route
 novum::ring VSS
-novum::ports {VPV NBIAS VSS} {}
+novum::ports {VDD NBIAS VSS} {}
 novum::write
 quit -noprompt

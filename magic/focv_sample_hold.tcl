@@ -45,36 +45,36 @@ set values {
 }
 
 source magic/novum.tcl
-novum::begin focv_sample_hold {VPV CLK PD_EN VIN NBIAS VSAH VSS}
+novum::begin focv_sample_hold {VDD CLK PD_EN VIN NBIAS VSAH VSS}
 
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 D1N {*}[dict get $values D1N] {*}[novum::style nmos bottom]
 novum::device D1N nmos bottom {d ck0b g CLK s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt D1P {*}[dict get $values D1P] {*}[novum::style pmos top]
-novum::device D1P pmos top {d ck0b g CLK s VPV b VPV}
+novum::device D1P pmos top {d ck0b g CLK s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 D2N {*}[dict get $values D2N] {*}[novum::style nmos bottom]
 novum::device D2N nmos bottom {d ck1 g ck0b s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt D2P {*}[dict get $values D2P] {*}[novum::style pmos top]
-novum::device D2P pmos top {d ck1 g ck0b s VPV b VPV}
+novum::device D2P pmos top {d ck1 g ck0b s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 D3N {*}[dict get $values D3N] {*}[novum::style nmos bottom]
 novum::device D3N nmos bottom {d ck1b g ck1 s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt D3P {*}[dict get $values D3P] {*}[novum::style pmos top]
-novum::device D3P pmos top {d ck1b g ck1 s VPV b VPV}
+novum::device D3P pmos top {d ck1b g ck1 s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 D4N {*}[dict get $values D4N] {*}[novum::style nmos bottom]
 novum::device D4N nmos bottom {d ck2 g ck1b s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt D4P {*}[dict get $values D4P] {*}[novum::style pmos top]
-novum::device D4P pmos top {d ck2 g ck1b s VPV b VPV}
+novum::device D4P pmos top {d ck2 g ck1b s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 GTN1 {*}[dict get $values GTN1] {*}[novum::style nmos bottom]
 novum::device GTN1 nmos bottom {d gt_0 g ck2 s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 GTN2 {*}[dict get $values GTN2] {*}[novum::style nmos bottom]
 novum::device GTN2 nmos bottom {d tgb g CLK s gt_0 b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GTP1 {*}[dict get $values GTP1] {*}[novum::style pmos top]
-novum::device GTP1 pmos top {d tgb g CLK s VPV b VPV}
+novum::device GTP1 pmos top {d tgb g CLK s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GTP2 {*}[dict get $values GTP2] {*}[novum::style pmos top]
-novum::device GTP2 pmos top {d tgb g ck2 s VPV b VPV}
+novum::device GTP2 pmos top {d tgb g ck2 s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 GIN {*}[dict get $values GIN] {*}[novum::style nmos bottom]
 novum::device GIN nmos bottom {d tg g tgb s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GIP {*}[dict get $values GIP] {*}[novum::style pmos top]
-novum::device GIP pmos top {d tg g tgb s VPV b VPV}
+novum::device GIP pmos top {d tg g tgb s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 GEN1 {*}[dict get $values GEN1] {*}[novum::style nmos bottom]
 novum::device GEN1 nmos bottom {d ge_0 g PD_EN s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 GEN2 {*}[dict get $values GEN2] {*}[novum::style nmos bottom]
@@ -82,29 +82,29 @@ novum::device GEN2 nmos bottom {d ge_1 g ck1b s ge_0 b VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 GEN3 {*}[dict get $values GEN3] {*}[novum::style nmos bottom]
 novum::device GEN3 nmos bottom {d en g ck0b s ge_1 b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GEP1 {*}[dict get $values GEP1] {*}[novum::style pmos top]
-novum::device GEP1 pmos top {d en g ck0b s VPV b VPV}
+novum::device GEP1 pmos top {d en g ck0b s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GEP2 {*}[dict get $values GEP2] {*}[novum::style pmos top]
-novum::device GEP2 pmos top {d en g ck1b s VPV b VPV}
+novum::device GEP2 pmos top {d en g ck1b s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GEP3 {*}[dict get $values GEP3] {*}[novum::style pmos top]
-novum::device GEP3 pmos top {d en g PD_EN s VPV b VPV}
+novum::device GEP3 pmos top {d en g PD_EN s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 GBN {*}[dict get $values GBN] {*}[novum::style nmos bottom]
 novum::device GBN nmos bottom {d enb g en s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GBP {*}[dict get $values GBP] {*}[novum::style pmos top]
-novum::device GBP pmos top {d enb g en s VPV b VPV}
+novum::device GBP pmos top {d enb g en s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt MTN {*}[dict get $values MTN] {*}[novum::style nmos bottom]
 novum::device MTN nmos bottom {d tailg g en s NBIAS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt MTP {*}[dict get $values MTP] {*}[novum::style pmos top]
-novum::device MTP pmos top {d tailg g enb s NBIAS b VPV}
+novum::device MTP pmos top {d tailg g enb s NBIAS b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MTD {*}[dict get $values MTD] {*}[novum::style nmos bottom]
 novum::device MTD nmos bottom {d tailg g enb s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt MKN {*}[dict get $values MKN] {*}[novum::style nmos bottom]
 novum::device MKN nmos bottom {d bout g ck1b s VIN b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt MKP {*}[dict get $values MKP] {*}[novum::style pmos top]
-novum::device MKP pmos top {d bout g ck1 s VIN b VPV}
+novum::device MKP pmos top {d bout g ck1 s VIN b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt MGN {*}[dict get $values MGN] {*}[novum::style nmos bottom]
 novum::device MGN nmos bottom {d bout g tg s VSAH b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt MGP {*}[dict get $values MGP] {*}[novum::style pmos top]
-novum::device MGP pmos top {d bout g tgb s VSAH b VPV}
+novum::device MGP pmos top {d bout g tgb s VSAH b VDD}
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CH {*}[dict get $values CH] {*}[novum::style cap bottom]
 novum::device CH cap bottom {c0 VSAH c1 VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XB_M1 {*}[dict get $values XB_M1] {*}[novum::style nmos bottom]
@@ -112,22 +112,22 @@ novum::device XB_M1 nmos bottom {d XB_n1 g bout s XB_src b VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XB_M2 {*}[dict get $values XB_M2] {*}[novum::style nmos bottom]
 novum::device XB_M2 nmos bottom {d XB_n2 g VIN s XB_src b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XB_M3 {*}[dict get $values XB_M3] {*}[novum::style pmos top]
-novum::device XB_M3 pmos top {d XB_n1 g XB_n1 s VPV b VPV}
+novum::device XB_M3 pmos top {d XB_n1 g XB_n1 s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XB_M4 {*}[dict get $values XB_M4] {*}[novum::style pmos top]
-novum::device XB_M4 pmos top {d XB_n2 g XB_n1 s VPV b VPV}
+novum::device XB_M4 pmos top {d XB_n2 g XB_n1 s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 XB_M5 {*}[dict get $values XB_M5] {*}[novum::style nmos bottom]
 novum::device XB_M5 nmos bottom {d XB_src g tailg s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XB_M6 {*}[dict get $values XB_M6] {*}[novum::style pmos top]
-novum::device XB_M6 pmos top {d bout g XB_n2 s VPV b VPV}
+novum::device XB_M6 pmos top {d bout g XB_n2 s VDD b VDD}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 XB_M7 {*}[dict get $values XB_M7] {*}[novum::style nmos bottom]
 novum::device XB_M7 nmos bottom {d bout g tailg s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XB_CC {*}[dict get $values XB_CC] {*}[novum::style cap bottom]
 novum::device XB_CC cap bottom {c0 XB_n2 c1 bout}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XB_M8 {*}[dict get $values XB_M8] {*}[novum::style pmos top]
-novum::device XB_M8 pmos top {d XB_n2 g en s VPV b VPV}
+novum::device XB_M8 pmos top {d XB_n2 g en s VDD b VDD}
 
 novum::route
 novum::ring VSS
-novum::ports {VPV CLK PD_EN VIN NBIAS VSAH VSS} {bout}
+novum::ports {VDD CLK PD_EN VIN NBIAS VSAH VSS} {bout}
 novum::write
 quit -noprompt

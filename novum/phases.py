@@ -28,7 +28,7 @@ WINDOWS = {"sample": (SAMPLE_EDGE, HOLD_EDGE), "hold": (HOLD_EDGE, STOP)}
 INPUT = (focv_sample_hold.SAMPLE_LOW + focv_sample_hold.SAMPLE_HIGH) / 2
 
 # en gates the PMOS pull-up M8, which starts to conduct well before en
-# crosses mid-supply, so en must stay within this share of VPV
+# crosses mid-supply, so en must stay within this share of VDD
 EN_HIGH = 0.9
 
 
@@ -69,7 +69,7 @@ def measurement(phase: str, event: str, mid: float) -> list[str]:
     net, direction = event.rsplit("_", 1)
     start = WINDOWS[phase][0]
     clock = "fall" if phase == "hold" else "rise"
-    return [f"* {phase}_{event} = {net} {direction} minus CLK {clock}, both through VPV/2",
+    return [f"* {phase}_{event} = {net} {direction} minus CLK {clock}, both through VDD/2",
             f"meas tran {phase}_{event} trig v(CLK) val={mid:g} {clock}=1 td={start:g} "
             f"targ v(xsh.{net}) val={mid:g} {direction}=1 td={start:g}"]
 
@@ -82,14 +82,14 @@ def deck(design: Design, where: Corner, enabled: bool = True) -> str:
     high = benches.SAMPLE_TIME - benches.EDGE
     top = focv_sample_hold.build(design)
     cells = [*top.subcells(), top, focv_bias.build(design)]
-    lines = [f"* phase order of focv_sample_hold at {where.name}, {where.temp:g} C, VPV = {vdd:g} V, "
+    lines = [f"* phase order of focv_sample_hold at {where.name}, {where.temp:g} C, VDD = {vdd:g} V, "
              f"PD_EN {'high' if enabled else 'low'}",
              *kit.model_lines(where.process, where.res, where.cap)]
 
     lines += [f".temp {where.temp:g}", *(cell.spice() for cell in cells),
-              "xbias VPV NBIAS 0 focv_bias",
-              "xsh VPV CLK PD_EN VIN NBIAS VSAH 0 focv_sample_hold",
-              f"vpv VPV 0 {vdd:g}",
+              "xbias VDD NBIAS 0 focv_bias",
+              "xsh VDD CLK PD_EN VIN NBIAS VSAH 0 focv_sample_hold",
+              f"vdd VDD 0 {vdd:g}",
               f"vpd PD_EN 0 {vdd if enabled else 0:g}",
               f"vin VIN 0 {INPUT:g}",
               f"vclk CLK 0 PULSE(0 {vdd:g} 0 {benches.EDGE:g} {benches.EDGE:g} {high:g} {benches.PERIOD:g})",
@@ -160,7 +160,7 @@ def check_en(minimum: float | None, vdd: float) -> None:
     if minimum is None:
         raise PhaseError("the lowest en is undecided (the measurement failed)")
     if not minimum > EN_HIGH * vdd:
-        raise PhaseError(f"en falls to {minimum:.4g} V with PD_EN low, below {EN_HIGH:g} of VPV = {vdd:g} V")
+        raise PhaseError(f"en falls to {minimum:.4g} V with PD_EN low, below {EN_HIGH:g} of VDD = {vdd:g} V")
 
 
 # run

@@ -22,7 +22,7 @@ def test_no_pfet_01v8_anywhere():
 
 
 def test_logic_pull_ups_are_long():
-    # phase drivers are D* and G*, the only PMOS whose source is VPV and whose gate is a logic net
+    # phase drivers are D* and G*, the only PMOS whose source is VDD and whose gate is a logic net
     pulls = [d for d in focv_sample_hold.build(DESIGN).devices if d.kind == "pmos" and d.name[0] in "DG"]
     assert len(pulls) == 11
     assert all(d.l >= 1.0 for d in pulls)
@@ -36,7 +36,7 @@ def test_every_nmos_body_is_the_substrate():
             if device.kind == "nmos":
                 assert device.pins["b"] == "VSS", device.name
             if device.kind == "pmos":
-                assert device.pins["b"] == "VPV", device.name
+                assert device.pins["b"] == "VDD", device.name
 
 
 def test_buffer_feedback_goes_to_the_diode_side():
@@ -47,7 +47,7 @@ def test_buffer_feedback_goes_to_the_diode_side():
 
 
 def test_nand_stack_order():
-    cell = Cell("nand", ["A", "B", "C", "Y", "VPV", "VSS"])
+    cell = Cell("nand", ["A", "B", "C", "Y", "VDD", "VSS"])
     gates.nand(cell, "G", ["A", "B", "C"], "Y")
     pulls = [d for d in cell.devices if d.kind == "nmos"]
     assert pulls[0].pins["s"] == "VSS" and pulls[-1].pins["d"] == "Y"

@@ -66,11 +66,11 @@ def test_bias_current_against_ngspice(asi, tmp_path):
         *kit.model_lines("tt"),
         ".temp 27",
         cell.spice(),
-        "vpv vpv 0 1.2",
-        "x1 vpv nbias 0 focv_bias",
-        ".control", "op", "print -i(vpv)", "quit 0", ".endc", ".end", ""])
+        "vdd vdd 0 1.2",
+        "x1 vdd nbias 0 focv_bias",
+        ".control", "op", "print -i(vdd)", "quit 0", ".endc", ".end", ""])
     output = kit.ngspice(deck, tmp_path, "bias")
-    match = re.search(r"^-i\(vpv\)\s*=\s*(\S+)", output, re.MULTILINE)
+    match = re.search(r"^-i\(vdd\)\s*=\s*(\S+)", output, re.MULTILINE)
     assert match, output[-500:]
     assert float(match.group(1)) == pytest.approx(asi.figures[SH]["reference_na"] * 1e-9, rel=0.05)
 

@@ -11,7 +11,7 @@ from novum.kits import kit
 from novum.sizing import Design, Devices, SizingError
 
 NAME = "focv_bias"
-PORTS = {"VPV": "inout", "NBIAS": "out", "VSS": "inout"}
+PORTS = {"VDD": "inout", "NBIAS": "out", "VSS": "inout"}
 PROBES: tuple[str, ...] = ()
 BENCHES: tuple[str, ...] = ()
 
@@ -65,7 +65,7 @@ def size(design: Design) -> None:
 def build(design: Design) -> Cell:
     sizes: Sizes = design.sizes[NAME]
     cell = Cell(NAME, list(PORTS), directions=PORTS)
-    nets = ["VPV"] + [f"r{i}" for i in range(1, sizes.units)] + ["NBIAS"]
+    nets = ["VDD"] + [f"r{i}" for i in range(1, sizes.units)] + ["NBIAS"]
     for i in range(sizes.units):
         cell.add(f"R{i + 1}", kit.RESISTOR_NARROW, l=sizes.unit_l, r0=nets[i], r1=nets[i + 1], sub="VSS")
     d = sizes.diode

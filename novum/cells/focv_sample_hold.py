@@ -17,9 +17,9 @@ from novum.sizing import (SWITCH_VDS, Design, Devices, SizingError, channel_char
 from novum.xschem import Part, write_testbench
 
 NAME = "focv_sample_hold"
-PORTS = {"VPV": "inout", "CLK": "in", "PD_EN": "in", "VIN": "in", "NBIAS": "in", "VSAH": "out", "VSS": "inout"}
+PORTS = {"VDD": "inout", "CLK": "in", "PD_EN": "in", "VIN": "in", "NBIAS": "in", "VSAH": "out", "VSS": "inout"}
 BUFFER = "focv_buffer"
-BUFFER_PORTS = {"VPV": "inout", "INP": "in", "INN": "in", "OUT": "out", "TAIL": "in", "EN": "in", "VSS": "inout"}
+BUFFER_PORTS = {"VDD": "inout", "INP": "in", "INN": "in", "OUT": "out", "TAIL": "in", "EN": "in", "VSS": "inout"}
 
 # nets that testbenches and layout faults probe, labelled in the top cell
 PROBES = ("bout",)
@@ -88,7 +88,7 @@ def gate_conductance(devices: Devices, level: float) -> float:
 def leakage(devices: Devices, gate_p: MOS, gate_n: MOS, level: float, vds: float) -> float:
     """Off-current of the transmission gate into the hold node at the given level.
 
-    The PMOS gate sits at VPV and the NMOS gate at VSS, so both are reverse
+    The PMOS gate sits at VDD and the NMOS gate at VSS, so both are reverse
     biased; vds is the far side's largest distance from the hold node.
     """
     supply = devices.corner.vdd
@@ -217,15 +217,15 @@ def buffer(sizes: Sizes) -> Cell:
     p, m, t, s, k = sizes.pair, sizes.mirror, sizes.tail, sizes.second, sizes.sink
     cell.add("M1", kit.NMOS_LVT, p.w, p.l, p.nf, d="n1", g="INN", s="src", b="VSS")
     cell.add("M2", kit.NMOS_LVT, p.w, p.l, p.nf, d="n2", g="INP", s="src", b="VSS")
-    cell.add("M3", kit.PMOS_LVT, m.w, m.l, m.nf, d="n1", g="n1", s="VPV", b="VPV")
-    cell.add("M4", kit.PMOS_LVT, m.w, m.l, m.nf, d="n2", g="n1", s="VPV", b="VPV")
+    cell.add("M3", kit.PMOS_LVT, m.w, m.l, m.nf, d="n1", g="n1", s="VDD", b="VDD")
+    cell.add("M4", kit.PMOS_LVT, m.w, m.l, m.nf, d="n2", g="n1", s="VDD", b="VDD")
     cell.add("M5", kit.NMOS, t.w, t.l, t.nf, d="src", g="TAIL", s="VSS", b="VSS")
-    cell.add("M6", kit.PMOS_LVT, s.w, s.l, s.nf, d="OUT", g="n2", s="VPV", b="VPV")
+    cell.add("M6", kit.PMOS_LVT, s.w, s.l, s.nf, d="OUT", g="n2", s="VDD", b="VDD")
     cell.add("M7", kit.NMOS, k.w, k.l, k.nf, d="OUT", g="TAIL", s="VSS", b="VSS")
     cell.add("CC", kit.CAPACITOR, sizes.miller_side, sizes.miller_side, c0="n2", c1="OUT")
 
     # with the tails cut, n2 is pulled up so that M6 stays off
-    cell.add("M8", LOGIC_P[0], *LOGIC_P[1:], d="n2", g="EN", s="VPV", b="VPV")
+    cell.add("M8", LOGIC_P[0], *LOGIC_P[1:], d="n2", g="EN", s="VDD", b="VDD")
     return cell
 
 
@@ -257,7 +257,7 @@ def build(design: Design) -> Cell:
            p=MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.PMOS_LVT]))
     cell.add("MTD", LOGIC_N[0], *LOGIC_N[1:], d="tailg", g="enb", s="VSS", b="VSS")
 
-    cell.place("XB", buf, VPV="VPV", INP="VIN", INN="bout", OUT="bout", TAIL="tailg", EN="en", VSS="VSS")
+    cell.place("XB", buf, VDD="VDD", INP="VIN", INN="bout", OUT="bout", TAIL="tailg", EN="en", VSS="VSS")
 
     # output park and transmission gate
     switch(cell, "MK", "bout", "VIN", on="ck1b", off="ck1", n=sizes.park_n, p=sizes.park_p)
@@ -305,11 +305,11 @@ quit 0
 
 def sample(folder: Path) -> Path:
     parts = [
-        Part(f"{bias.NAME}.sym", "XBIAS", {"VPV": "VPV", "NBIAS": "NBIAS", "VSS": "0"}, {}),
+        Part(f"{bias.NAME}.sym", "XBIAS", {"VDD": "VDD", "NBIAS": "NBIAS", "VSS": "0"}, {}),
         Part(f"{NAME}.sym", "XSH",
-             {"VPV": "VPV", "CLK": "CLK", "PD_EN": "PD_EN", "VIN": "VIN", "NBIAS": "NBIAS",
+             {"VDD": "VDD", "CLK": "CLK", "PD_EN": "PD_EN", "VIN": "VIN", "NBIAS": "NBIAS",
               "VSAH": "VSAH", "VSS": "0"}, {}),
-        benches.supply("VPV", "VPV"),
+        benches.supply("VDD", "VDD"),
         benches.supply("VPD", "PD_EN"),
         benches.clock_source(),
         benches.supply("VIN", "VIN", "SIN({vin_mid} {vin_amp} {vin_freq})"),
