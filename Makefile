@@ -5,7 +5,7 @@ LIMITS := signoff/focv_asi.limits.toml
 CELLS := $(shell $(PYTHON) -m novum cells)
 BENCHES := $(shell $(PYTHON) -m novum benches)
 
-.PHONY: all views netlists gds test signoff clean commit-views
+.PHONY: all views netlists gds test signoff results clean commit-views
 
 all: netlists gds spot-check
 
@@ -27,12 +27,18 @@ build/netlist/%.spice: $(VIEWS)/sizes.json
 
 gds: $(patsubst %,build/gds/%.gds,$(CELLS))
 
-test:
+# the tests size the controller, so they need the tables
+test: tables
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet -e ".[test]"
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/focv_asi.toml
+
+# the manual's results page, from the last signoff run; run it on the commit that was signed off
+RUN ?= ``signoff run signoff/focv_asi.toml`` on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with changes')
+results:
+	$(PYTHON) -m novum.results build/signoff/focv_asi/spec --run "$(RUN)" -o doc/signoff_results.rst
 
 clean:
 	rm -rf build

@@ -8,19 +8,27 @@ limits file (signoff/focv_asi.limits.toml).
 
 ## Use
 
-On a fresh machine with the tools below, from the repository root:
+On a fresh machine, set `PDK_ROOT` to the folder that holds `sky130A`, put the tools below
+on the PATH, and from the repository root run:
 
     make        # tables, sizes, schematics, netlists and GDS of the asi controller
-    make test   # the test suite (installs the package with pytest first if pytest is missing)
+    make test   # the test suite; builds the tables it needs, and installs the package with pytest if pytest is missing
 
-`.ci/run` installs the package, runs both, and then signs off with `signoff run
-signoff/focv_asi.toml`.
+`make test` needs no `make` before it. `.ci/run` installs the Debian packages make, tcl
+and patch where they are missing and the package with pip, runs both commands, and then
+signs off with `signoff run signoff/focv_asi.toml`.
+
+The package's own commands take the PV cell and the limits file as arguments, for example
+`python3 -m novum sizes --pv pv/asi.toml --limits signoff/focv_asi.limits.toml`, which
+prints every size with the figures that set it. `phases` prints the phase-order margins
+and `predictions` compares the sizing's figures with ngspice.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3.11 with NumPy and pytest | the package and its tests (`pip install -e ".[test]"`) |
+| Python 3.11 with pip | the package and its tests (`pip install -e ".[test]"` brings NumPy and pytest) |
+| make, tclsh, patch | the build, the routing tests, the planted faults |
 | ngspice | tables, testbenches |
 | xschem | schematics and netlists |
 | Magic | layout from the kit's device generators |
