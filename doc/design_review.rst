@@ -2,9 +2,12 @@ Design review
 =============
 
 Before design work started, the plan was read in three passes for faults, which gave the
-findings R1 to R10, and a second reading of the plan and the specification added the cases C1
-and C2. Each is kept here with the test or run that covers it. "Not built yet" means that the part it concerns has no cell yet, and the
-finding stands in signoff/pending until it has.
+findings R1 to R10. A second reading of the plan and the specification added the cases C1 and
+C2, and the change of the top level that followed them (the controller on its own supply pin
+VDD, an output switch that blocks in both directions, the real comparator in the sample
+testbench) was read once more for faults, which gave R11 to R15. Each is kept here with the
+test or run that covers it. "Not built yet" means that the part it concerns has no cell or
+testbench yet, and the finding stands in signoff/pending until it has.
 
 .. list-table::
    :header-rows: 1
@@ -93,22 +96,73 @@ finding stands in signoff/pending until it has.
      - Voc 1.20 V, VSAH 0.80 V, VSTORE 0.79 V: the switch pulls VPV to about VSTORE, and
        the comparator, designed for at least 1.15 V, loses its headroom; every row fixes
        VPV at 1.15 V to 1.25 V, so none shows it
-     - the controller must be supplied from its own pin with a reservoir capacitor,
-       charged from VPV during sample and isolated before the output switch closes, and a
-       top-level bench must drive VPV from a PV-cell model
-     - not built yet (top level); listed as novum:miss:supply_collapse. One part was shown on
-       the block that exists: focv_sample_hold at tt, in hold, with VPV pulled from 1.2 V to
-       0.3 V for 2.4 us, lost 117 mV from VSAH through the transmission gate's PMOS junction
-       (0.19 mV with VPV at 0.79 V).
+     - the controller is supplied from its own pin VDD, from the sensor node's rail, and VPV
+       feeds only the divider and the output switch; the PV-cell study drives the top from a
+       single-diode cell model outside CI
+     - focv_bias and focv_sample_hold are supplied from VDD, and tb_sample drives VDD from the
+       corner voltage; the top level and the PV-cell study are not built yet, so the case
+       stays listed as novum:miss:supply_collapse. Before the supply pin, one part was shown
+       on focv_sample_hold at tt, in hold, with its supply pulled from 1.2 V to 0.3 V for
+       2.4 us: VSAH lost 117 mV through the transmission gate's PMOS junction (0.19 mV at
+       0.79 V).
    * - C2
      - the storage capacitor discharges through the output switch in the dark
      - high
      - VSTORE 0.8 V on 1 uF with the light off: VPV falls below VSTORE, the switch's
        junction to its n-well at VPV conducts and its gate can't be raised above VPV
-     - a series PMOS with its n-well at VSTORE and its gate pulled to VSTORE whenever VPV
-       is lower, and a bench that ramps VPV to 0 V with VSTORE charged and limits the
-       reverse current
+     - the output switch's n-well is taken to the higher of VPV and VSTORE by two
+       cross-coupled pfet_01v8_lvt and its gate is pulled to that well node while the
+       comparator's enable is low; a testbench ramps VPV to 0 V with VSTORE at 0.87 V and
+       holds the current out of VSTORE under 10 nA at tt and 100 nA at ff, 70 C
      - not built yet (output switch); listed as novum:miss:reverse_discharge
+
+   * - R11
+     - input stages run out of headroom at VDD 1.15 V
+     - high
+     - sf, −20 C, VDD 1.15 V, VPV 1.25 V puts VMPP at 0.833 V; a W 4 L 8 pfet_01v8_lvt mirror
+       in strong inversion (VSG 0.81 V) gave −99 mV of follower error at 0.833 V, and a
+       W 100 L 5 mirror in weak inversion −0.2 mV
+     - the headroom constraint is held at the slowest corner and the lowest VDD before the
+       offset sizing; a wide mirror in weak inversion; own rows with VDD and VPV apart
+     - the buffer's mirror width step in novum/cells/focv_sample_hold.py (the pair keeps
+       0.1 V of VDS with the input at 0.87 V at every corner, VDD at the corner's supply) and
+       row sample_error at sf; the own rows with VDD and VPV apart are not built yet (top
+       level)
+   * - R12
+     - the sample-error budget had no kick term
+     - medium
+     - once the sample testbench holds the comparator, every kick of the hold is in the figure;
+       a 0.5 mV kick left 0.2 mV of margin and 1.0 mV failed by 0.3 mV
+     - a kick term of 0.5 mV, paid for by a tracking lag of 0.8 mV and a smaller margin
+     - the kick allocation that sizes the hold capacitor (comparator_kick in
+       novum/cells/focv_sample_hold.py); not built yet (comparator in tb_sample, kick
+       testbench)
+   * - R13
+     - the output switch turns off from a floating n-well
+     - high
+     - ss, −20 C, 43/1 um switch: in regulation VPV − VSTORE is 0.28 V (csi) to 0.38 V (asi),
+       below the cross-coupled devices' threshold; the well fell to 0.54 V and 152 uA still
+       flowed 1 us after the disable
+     - a VDD-domain nfet_01v8 holds the gate of the VPV-side well device at VSS during the
+       enable and for a delay after it
+     - not built yet (output switch, switch turn-off testbench at ss, −20 C for both
+       configurations)
+   * - R14
+     - a divider on VSTORE for the csi comparator drains the store
+     - high
+     - reverse-current testbench, csi, tt: a resistive divider on VSTORE at the main
+       divider's 2.4 Mohm draws 0.36 uA, 36 times the 10 nA limit; 87 Mohm would need
+       82,000 um²
+     - the csi buffer and comparator take a folded first stage, and VSTORE has no divider
+     - not built yet (csi configuration, reverse-current testbench)
+   * - R15
+     - the CI budget left out the PV-cell testbench
+     - medium
+     - its charge-up needs 1,200 to 6,500 clock periods of the extracted top besides the
+       settling runs' 3,000, which leaves about 0.38 s a period for two cores and 60 minutes
+     - the PV-cell study runs outside CI, and the cost per clock period is measured on the
+       schematic and the extracted top before the settling runs are fixed
+     - not built yet (top level, PV-cell study); the CI time so far is kept in :doc:`ci`
 
 The plan's own closing checks (the divider fault moving VSAH by −27 mV to −29 mV, the
 res_xhigh_po voltage and substrate coefficients, and the area estimate) are not repeated
