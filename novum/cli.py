@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes | phases | cells | benches."""
+"""Command line: python3 -m novum views | sizes | phases | predictions | cells | benches."""
 
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from novum import cells, config, phases
+from novum import cells, config, phases, predictions
 from novum.layout import write_tcl
 from novum.sizing import Design
 from novum.xschem import write_cell
@@ -55,12 +55,12 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="the blocks, in sizing order")
     commands.add_parser("benches", help="the testbenches of every block")
-    for name in ("views", "sizes", "phases"):
+    for name in ("views", "sizes", "phases", "predictions"):
         command = commands.add_parser(name)
         command.add_argument("--pv", type=Path, required=True, help="PV cell description (TOML)")
         command.add_argument("--limits", type=Path, required=True, help="limits file with the corners")
         command.add_argument("--tables", type=Path, default=Path("build/tables"))
-        command.add_argument("--out", type=Path, default=Path("build/views" if name == "views" else "build/phases"))
+        command.add_argument("--out", type=Path, default=Path("build") / name)
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -75,6 +75,9 @@ def main(argv: list[str] | None = None) -> int:
             views(design, args.out)
         elif args.command == "phases":
             print_phases(design, corners, args.out)
+        elif args.command == "predictions":
+            found = [predictions.injection(design, args.out)]
+            print("\n".join(predictions.check(found)))
         else:
             json.dump(report(design), sys.stdout, indent=1)
             print()

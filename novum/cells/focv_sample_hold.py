@@ -65,7 +65,7 @@ class Sizes:
 # sizing
 
 def switch_injection(devices: Devices, gate_p: MOS, gate_n: MOS, level: float) -> float:
-    """Net charge on the hold node when the gate opens at the given level.
+    """Signed net charge on the hold node when the gate opens at the given level.
 
     The PMOS gate rises and leaves positive charge, the NMOS gate falls and
     takes some back.
@@ -76,7 +76,7 @@ def switch_injection(devices: Devices, gate_p: MOS, gate_n: MOS, level: float) -
                                 overlap_per_width(pmos) * gate_p.w, supply)
     negative = eq.switch_charge(channel_charge(nmos, gate_n.l, gate_n.w, supply - level),
                                 overlap_per_width(nmos) * gate_n.w, supply)
-    return abs(positive - negative)
+    return positive - negative
 
 
 def gate_conductance(devices: Devices, level: float) -> float:
@@ -123,7 +123,7 @@ def size(design: Design) -> None:
     for _ in range(20):
         conductance = min(gate_conductance(d, SAMPLE_LOW) for d in all_corners)
         gate_p = MOS(max(kit.FINGER_WIDTH, eq.on_width(gate_time / capacitance, conductance)), GATE_P_L)
-        injection = max(switch_injection(d, gate_p, GATE_N, level)
+        injection = max(abs(switch_injection(d, gate_p, GATE_N, level))
                         for d in all_corners for level in (SAMPLE_LOW, SAMPLE_HIGH))
         leak = max(leakage(d, gate_p, GATE_N, level, slope * benches.HOLD_TIME)
                    for d in all_corners for level in (SAMPLE_LOW, SAMPLE_HIGH))
