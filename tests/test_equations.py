@@ -1,9 +1,11 @@
 import math
 
+import numpy as np
 import pytest
 
 from novum import equations as eq
-from novum import kit
+from novum import spice
+from novum.kits import kit
 
 
 def test_input_slope_of_the_sample_bench():
@@ -11,9 +13,42 @@ def test_input_slope_of_the_sample_bench():
     assert eq.input_slope(0.73, 0.87, 10e3) == pytest.approx(2 * math.pi * 10e3 * 0.07)
 
 
-def test_lag_time_and_gm():
-    assert eq.lag_time(1e-3, 4.4e3) == pytest.approx(227.27e-9, rel=1e-4)
-    assert eq.tracking_gm(0.5e-12, 0.1e-6) == pytest.approx(5e-6)
+def test_lag_time_lags_a_ramp_by_its_allocation():
+    # a first-order lag settles slope * tau behind a ramp; 1 mV at 4.4 V/ms needs 227.3 ns
+    slope = 4.4e3
+    tau = eq.lag_time(1e-3, slope)
+    # approx adds 1e-12 absolute unless abs=0 is given, which would pass any value in farads or coulombs
+    assert tau == pytest.approx(227.27e-9, rel=1e-4, abs=0)
+
+    # trapezoidal steps of tau / 1000 over 20 tau
+    step = tau / 1000
+    time = np.arange(20001) * step
+    ramp = slope * time
+    output = np.zeros_like(ramp)
+    ratio = step / tau
+    for index in range(1, len(time)):
+        output[index] = (output[index - 1] * (1 - ratio / 2)
+                         + ratio / 2 * (ramp[index] + ramp[index - 1])) / (1 + ratio / 2)
+    assert ramp[-1] - output[-1] == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.slow
+def test_tracking_gm_gives_the_loop_time_constant(tmp_path):
+    # an ideal transconductor into Cc in unity feedback settles with tau = Cc / gm;
+    # 0.5 pF over 0.1 us needs 5 uS, and 10 % to 90 % of the step takes tau ln 9 = 219.7 ns
+    miller, loop_time = 0.5e-12, 0.1e-6
+    gm = eq.tracking_gm(miller, loop_time)
+    assert gm == pytest.approx(5e-6, abs=0)
+    deck = "\n".join([
+        "* unity-feedback transconductor into a Miller capacitor",
+        "vin in 0 pwl(0 0 100n 0 100.001n 0.1)",
+        f"gpair 0 out in out {gm:g}",
+        f"cc out 0 {miller:g}",
+        ".control", "tran 0.1n 2u",
+        "meas tran settle trig v(out) val=0.01 rise=1 targ v(out) val=0.09 rise=1",
+        "quit 0", ".endc", ".end", ""])
+    found = spice.measured(kit.ngspice(deck, tmp_path, "tracking"), ["settle"])
+    assert found.get("settle") == pytest.approx(loop_time * math.log(9), rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("injection, kick, leakage, limiting", [
@@ -25,7 +60,7 @@ def test_hold_capacitor_takes_the_largest_need(injection, kick, leakage, limitin
     value, name = eq.hold_capacitor(injection, kick, leakage, 3.3e-6, 0.7e-3, 0.5e-3, 0.1e-3)
     needs = {"injection": injection / 0.7e-3, "kick": kick / 0.5e-3, "droop": leakage * 3.3e-6 / 0.1e-3}
     assert name == limiting
-    assert value == pytest.approx(needs[limiting])
+    assert value == pytest.approx(needs[limiting], abs=0)
 
 
 def test_hold_capacitor_meets_each_allocation_just():
@@ -45,14 +80,14 @@ def test_hold_capacitor_refuses_bad_input(arguments):
 
 
 def test_switch_charge_and_width():
-    assert eq.switch_charge(2e-15, 0.5e-15, 1.2) == pytest.approx(1.6e-15)
+    assert eq.switch_charge(2e-15, 0.5e-15, 1.2) == pytest.approx(1.6e-15, abs=0)
     assert eq.on_width(100e3, 10e-6) == pytest.approx(1.0)
     with pytest.raises(ValueError):
         eq.on_width(0, 10e-6)
 
 
 def test_droop():
-    assert eq.droop(1e-12, 3.3e-6, 1e-12) == pytest.approx(3.3e-6)
+    assert eq.droop(1e-12, 3.3e-6, 1e-12) == pytest.approx(3.3e-6, abs=0)
     with pytest.raises(ValueError):
         eq.droop(1e-12, 3.3e-6, 0)
 
@@ -65,7 +100,7 @@ def test_second_stage_width_runs_its_current_at_the_mirror_density():
 
 
 def test_phase_margin_gm():
-    assert eq.phase_margin_gm(4e-6, 1e-12, 0.5e-12) == pytest.approx(2.2 * 8e-6)
+    assert eq.phase_margin_gm(4e-6, 1e-12, 0.5e-12) == pytest.approx(2.2 * 8e-6, abs=0)
 
 
 def test_bias_resistance():
@@ -74,9 +109,14 @@ def test_bias_resistance():
         eq.bias_resistance(0.5, 0.5, 0.2e-6)
 
 
+def test_mim_side_takes_off_the_width_term():
+    # (9.5 + 0.5)^2 um2 at 1 fF/um2 is 100 fF
+    assert eq.mim_side(100e-15, 1e-15, 0.5) == pytest.approx(9.5, rel=1e-9)
+
+
 def test_mim_side_against_the_kit_model():
     density, width_term = kit.mim_terms("nom")
     side = eq.mim_side(1e-12, density, width_term)
-    assert kit.mim_capacitance(side, side) == pytest.approx(1e-12, rel=1e-9)
+    assert kit.mim_capacitance(side, side) == pytest.approx(1e-12, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         eq.mim_side(-1e-12, density, width_term)
