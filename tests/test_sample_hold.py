@@ -1,0 +1,147 @@
+import shutil
+
+import pytest
+from conftest import LIMITS, ROOT
+
+from novum import config, spice, xschem
+from novum.cells import focv_bias, focv_sample_hold
+from novum.circuit import Instance
+from novum.kits import kit
+from novum.netlist import netlist
+
+SH = focv_sample_hold.NAME
+CORNERS = {corner.name: corner for corner in config.corners(LIMITS)}
+
+
+def models(corner):
+    return [*kit.model_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}"]
+
+
+def hold_capacitor(design):
+    return next(device for device in focv_sample_hold.build(design).devices if device.name == "CH")
+
+
+def operating_points(design, corner, inputs, folder):
+    """focv_buffer in unity feedback at each input, its tail biased by focv_bias, enabled."""
+    bias = focv_bias.build(design)
+    buffer = focv_sample_hold.buffer(design.sizes[SH])
+    pair = kit.device_probe("xb.xm1", kit.NMOS_LVT)
+    control = []
+    for index, vin in enumerate(inputs):
+        control += [f"alter vin dc = {vin:g}", "op",
+                    f"let pair_gm_{index} = {pair}[gm]",
+                    f"let tail_vds_{index} = v(xb.src)",
+                    f"let pair_vds_{index} = v(xb.n1) - v(xb.src)",
+                    f"print pair_gm_{index} tail_vds_{index} pair_vds_{index}"]
+    deck = "\n".join([
+        f"* focv_buffer operating points at {corner.name}",
+        *models(corner),
+        bias.spice(),
+        buffer.spice(),
+        f"vdd VDD 0 {corner.vdd:g}",
+        "vin VIN 0 0",
+        Instance("BIAS", bias, {"VDD": "VDD", "NBIAS": "NBIAS", "VSS": "0"}).spice(),
+        Instance("B", buffer, {"VDD": "VDD", "INP": "VIN", "INN": "OUT", "OUT": "OUT", "TAIL": "NBIAS",
+                               "EN": "VDD", "VSS": "0"}).spice(),
+        ".control", *control, "quit 0", ".endc", ".end", ""])
+    output = kit.ngspice(deck, folder, f"buffer_{corner.name}")
+    return [{name: spice.printed(output, f"{name}_{index}") for name in ("pair_gm", "tail_vds", "pair_vds")}
+            for index in range(len(inputs))]
+
+
+@pytest.mark.slow
+def test_drawn_hold_capacitor_has_the_sized_value(asi_result, tmp_path):
+    # 100 nA over 0.8 us is 80 fC, about 74 mV on 1.08 pF; C = I t / dV
+    deck = "\n".join([
+        "* drawn hold capacitor charged by a known current",
+        *models(CORNERS["tt"]),
+        hold_capacitor(asi_result).spice(),
+        "vss VSS 0 0",
+        "rleak VSAH VSS 1e15",
+        "icharge VSS VSAH pwl(0 0 100n 0 101n 100n)",
+        ".control", "tran 1n 1.2u",
+        "meas tran start find v(VSAH) at=200n",
+        "meas tran stop find v(VSAH) at=1u",
+        "let hold = 100n * 0.8u / (stop - start)",
+        "print hold",
+        "quit 0", ".endc", ".end", ""])
+    simulated = spice.printed(kit.ngspice(deck, tmp_path, "hold"), "hold")
+    # the side is rounded to 10 nm, under 0.05 % of the capacitance
+    assert simulated * 1e12 == pytest.approx(asi_result.figures[SH]["hold_pf"], rel=2e-3)
+
+
+@pytest.mark.slow
+def test_comparator_kick_stays_inside_its_allocation(asi_result, tmp_path):
+    """The sizing's comparator stand-in (nfet_01v8_lvt W 4 L 2) kicks the drawn hold capacitor at tt.
+
+    Its gate holds 0.8 V through 1 Tohm and its source sits at 0.3 V, so it
+    stays saturated while its drain falls by a quarter of the supply.
+    """
+    supply = CORNERS["tt"].vdd
+    deck = "\n".join([
+        "* comparator kick on the hold capacitor",
+        *models(CORNERS["tt"]),
+        hold_capacitor(asi_result).spice(),
+        "vss VSS 0 0",
+        "vhold held VSS 0.8",
+        "rhold held VSAH 1e12",
+        "vsource source VSS 0.3",
+        f"vdrain drain VSS pwl(0 {supply:g} 100n {supply:g} 101n {0.75 * supply:g})",
+        f"xm1 drain VSAH source VSS {kit.model_name(kit.NMOS_LVT)} L=2 W=4 nf=1",
+        ".control", "tran 0.5n 300n",
+        "meas tran before find v(VSAH) at=99n",
+        "meas tran after find v(VSAH) at=200n",
+        "let kick = abs(after - before)",
+        "print kick",
+        "quit 0", ".endc", ".end", ""])
+    kick = spice.printed(kit.ngspice(deck, tmp_path, "kick"), "kick")
+    assert focv_sample_hold.KICK / 4 < kick <= focv_sample_hold.KICK
+
+
+@pytest.mark.slow
+def test_pair_gm_against_an_operating_point(asi_result, tmp_path):
+    # ngspice drops the resistor's temperature coefficients, so the figure without them is compared.
+    # The W 2 tail runs about 12 % more than twice the W 1 diode (narrow-width effect) and the
+    # diode about 3 % less than the tables give, which leaves the simulated gm about 9 % high.
+    [point] = operating_points(asi_result, CORNERS["tt"], [0.8], tmp_path)
+    assert point["pair_gm"] * 1e6 == pytest.approx(asi_result.figures[SH]["pair_gm_us"]["tt (no tc)"], rel=0.1)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_tail_and_pair_keep_their_headroom(asi_result, tmp_path, name):
+    corner = CORNERS[name]
+    low, high = operating_points(asi_result, corner, [focv_sample_hold.SAMPLE_LOW, focv_sample_hold.SAMPLE_HIGH],
+                                 tmp_path)
+    assert low["tail_vds"] >= focv_sample_hold.HEADROOM
+    assert high["pair_vds"] >= focv_sample_hold.HEADROOM
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as novum:miss:tail_headroom_body_effect: "
+                                       "the tables are at VSB = 0, so the pair's VGS in the figure leaves "
+                                       "out about 45 mV of body effect")
+def test_tail_headroom_figure_against_an_operating_point(asi_result, tmp_path):
+    # 20 mV covers the table interpolation and the tail current, which runs about 9 % high
+    [point] = operating_points(asi_result, CORNERS["tt"], [focv_sample_hold.SAMPLE_LOW], tmp_path)
+    assert point["tail_vds"] == pytest.approx(asi_result.figures[SH]["tail_vds"]["tt"], abs=0.02)
+
+
+def test_sample_bench_input_spans_the_sample_range(asi_result, tmp_path):
+    folder = tmp_path / "xschem"
+    folder.mkdir()
+    shutil.copy(ROOT / "xschem" / "xschemrc", folder / "xschemrc")
+    for module in (focv_bias, focv_sample_hold):
+        xschem.write_hierarchy(module.build(asi_result), folder)
+    text = netlist(focv_sample_hold.sample(folder), tmp_path / "netlist").read_text()
+
+    values = {}
+    for line in spice.statements(text):
+        if line.lower().startswith(".param"):
+            values.update(spice.assignments(line[6:]))
+    scope = spice.Scope(values)
+    middle, amplitude = scope.value("vin_mid"), scope.value("vin_amp")
+    assert spice.parse_netlist(text).top.elements["VIN"].model == "SIN({vin_mid} {vin_amp} {vin_freq})"
+    assert middle - amplitude == pytest.approx(0.73, abs=1e-6)
+    assert middle + amplitude == pytest.approx(0.87, abs=1e-6)
+    assert scope.value("vin_freq") == pytest.approx(10e3)
