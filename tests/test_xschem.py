@@ -231,6 +231,30 @@ def test_bad_inputs_raise(tmp_path):
         xschem.write_testbench("t_inverter", [("nosuch.sym", "x1", {}, {})], ".op", folder)
 
 
+def test_hierarchy_symbols_carry_each_cells_own_directions(written):
+    folder, pair = written
+    seen = set()
+    for cell in [*pair.subcells(), pair]:
+        pins = {}
+        for kind, fields in xschem.objects((folder / f"{cell.name}.sym").read_text()):
+            if kind == "B" and fields[0] == "5":
+                values = xschem.parse_properties(fields[5])
+                pins[values["name"]] = values["dir"]
+        assert pins == {port: cell.directions.get(port, "inout") for port in cell.ports}, cell.name
+        seen.update(pins.values())
+    assert seen == {"in", "out", "inout"}
+
+
+@pytest.mark.parametrize("text", ["{abc\\", "{\\", "{abc\\}"])
+def test_brace_cut_short_by_a_backslash_fails(text):
+    with pytest.raises(ValueError):
+        xschem.tokens(text)
+
+
+def test_escaped_brace_stays_in_its_string():
+    assert xschem.tokens("{a\\}b} c") == [("a}b",), "c"]
+
+
 def test_symbol_files_parse():
     fet = xschem.Symbol.read(kit.xschem_library() / kit.symbol("nfet_01v8_lvt"))
     assert [pin.name for pin in fet.pins] == ["D", "G", "S", "B"]
