@@ -46,7 +46,7 @@ def test_corners_and_temperature():
 
 def test_mim_terms():
     density, width_term = kit.mim_terms()
-    assert kit.mim_capacitance(20, 20) == pytest.approx(density * (20 + width_term) ** 2)
+    assert kit.mim_capacitance(20, 20) == pytest.approx(density * (20 + width_term) ** 2, rel=1e-9, abs=0)
 
 
 def test_unit_length_round_trip():

@@ -21,7 +21,7 @@ def design(asi_result):
 def test_order_by_one_picosecond_passes():
     margins = phases.check({"first": 2e-9, "second": 2e-9 + PICOSECOND}, PAIR)
     assert [(m.before, m.after) for m in margins] == [("first", "second")]
-    assert margins[0].seconds == pytest.approx(PICOSECOND, rel=1e-3)
+    assert margins[0].seconds == pytest.approx(PICOSECOND, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("second", [2e-9, 2e-9 - PICOSECOND])
@@ -35,14 +35,14 @@ def test_least_margin_is_picked_in_either_order(middle, closest):
     margins = phases.check({"a": 0.0, "b": middle, "c": 3e-9}, (("a",), ("b",), ("c",)))
     least = phases.least(margins)
     assert (least.before, least.after) == closest
-    assert least.seconds == pytest.approx(1e-9)
+    assert least.seconds == pytest.approx(1e-9, abs=0)
 
 
 def test_stage_margin_runs_from_latest_to_earliest():
     times = {"a": 1e-9, "b": 2e-9, "c": 4e-9, "d": 3e-9}
     margins = phases.check(times, (("a", "b"), ("c", "d")))
     assert [(m.before, m.after) for m in margins] == [("b", "d")]
-    assert margins[0].seconds == pytest.approx(1e-9)
+    assert margins[0].seconds == pytest.approx(1e-9, abs=0)
 
 
 def test_unordered_event_within_a_stage_fails():
