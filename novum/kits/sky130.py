@@ -136,6 +136,28 @@ def device_probe(instance: str, device: str) -> str:
     return f"@m.{instance}.m{PREFIX}{device}"
 
 
+# source and drain terms that the MOS symbols of the kit's xschem library write
+DIFFUSION = {
+    "ad": "'int((nf+1)/2) * W/nf * 0.29'",
+    "as": "'int((nf+2)/2) * W/nf * 0.29'",
+    "pd": "'2*int((nf+1)/2) * (W/nf + 0.29)'",
+    "ps": "'2*int((nf+2)/2) * (W/nf + 0.29)'",
+    "nrd": "'0.29 / W'",
+    "nrs": "'0.29 / W'",
+    "sa": "0",
+    "sb": "0",
+    "sd": "0",
+}
+
+
+def mos_instance(name: str, nets: list[str], device: str, w: float, l: float, nf: int = 1) -> str:
+    """A MOS instance line as xschem netlists the kit symbol, nets in TERMINALS order."""
+    if device not in MOSFETS or len(nets) != len(TERMINALS[device]):
+        raise KitError(f"{name}: not a MOS device with four nets: {device} {nets}")
+    terms = " ".join(f"{key}={value}" for key, value in DIFFUSION.items())
+    return f"{name} {' '.join(nets)} {model_name(device)} L={l:g} W={w:g} nf={nf} {terms} mult=1 m=1"
+
+
 def ngspice(deck: str, folder: Path, stem: str) -> str:
     return spice.run(deck, folder, stem, SPICEINIT)
 
