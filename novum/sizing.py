@@ -39,13 +39,14 @@ class Devices:
             self.tables[device] = load(self.folder / f"{device}_{self.corner.name}.npz")
         return self.tables[device]
 
-    def vgs(self, device: str, current_density: float, length: float, vds: float | None = None) -> float:
-        """VGS at which the device runs current_density (A/um); a diode when vds is None."""
+    def vgs(self, device: str, current_density: float, length: float, width: float,
+            vds: float | None = None) -> float:
+        """VGS at which fingers of the given width run current_density (A/um); a diode when vds is None."""
         table = self[device]
         low, high = max(float(table.VGS[1]), float(table.VDS[0])), float(table.VGS[-1])
 
         def density(vgs):
-            return table.value("ID/W", length, vgs, vgs if vds is None else vds)
+            return table.value("ID/W", length, width, vgs, vgs if vds is None else vds)
 
         if not density(low) < current_density < density(high):
             raise SizingError(f"{device} at {self.corner.name}: {current_density:.3g} A/um outside the table")
@@ -75,44 +76,75 @@ class Design:
         return next((d for d in self.corners if d.corner.name == "tt"), self.corners[0])
 
 
-def overlap_per_width(table: Table) -> float:
-    """Bound on the gate overlap capacitance per um of one side, in F/um.
+def finger_width(device: MOS) -> float:
+    return device.w / device.nf
+
+
+def overlap_per_width(table: Table, width: float) -> float:
+    """Bound on the gate overlap capacitance per um of one side, in F/um, for fingers of the given width.
 
     Half the off-state Cgg/W of the shortest device in the table holds one
     side's overlap and part of the gate-bulk term, so it errs high.
     """
-    value = 0.5 * table.value("CGG/W", float(table.L[0]), 0.0, SWITCH_VDS)
+    value = 0.5 * table.value("CGG/W", float(table.L[0]), width, 0.0, SWITCH_VDS)
     if not value > 0:
         raise SizingError(f"{table.path}: no gate capacitance at VGS = 0")
     return value
 
 
-def channel_charge(table: Table, length: float, width: float, vgs: float) -> float:
+def channel_charge(table: Table, device: MOS, vgs: float) -> float:
     """Gate charge above the off-state overlap, integrated over VGS from the table's Cgg."""
     steps = 40
-    off = table.value("CGG/W", length, 0.0, SWITCH_VDS)
+    width = finger_width(device)
+    off = table.value("CGG/W", device.l, width, 0.0, SWITCH_VDS)
     total = 0.0
     for i in range(steps):
         v = vgs * (i + 0.5) / steps
-        total += (table.value("CGG/W", length, v, SWITCH_VDS) - off) * vgs / steps
-    return max(total, 0.0) * width
+        total += (table.value("CGG/W", device.l, width, v, SWITCH_VDS) - off) * vgs / steps
+    return max(total, 0.0) * device.w
 
 
-def off_current(table: Table, length: float, width: float, reverse: float, vds: float) -> float:
+def off_current(table: Table, device: MOS, reverse: float, vds: float) -> float:
     """Subthreshold current of a switch whose gate is driven reverse volts past its source.
 
-    The tables start at VGS = 0, so the current there is carried down with
-    the slope n*UT, n = 1 + gmb/gm, and scaled from the table's lowest VDS
-    to the drain voltage by 1 - exp(-VDS/UT). Junction leakage is left out.
+    The current at the table's lowest VGS is carried down with the decade
+    slope of ID between the table's two lowest VGS points, and scaled from
+    the table's lowest VDS to the drain voltage by 1 - exp(-VDS/UT).
+    Junction leakage is left out.
     """
+    if reverse < 0 or vds < 0:
+        raise SizingError(f"off-current asked at reverse {reverse} V, VDS {vds} V")
+    width = finger_width(device)
+    lowest, next_lowest = float(table.VGS[0]), float(table.VGS[1])
+    base = table.value("ID/W", device.l, width, lowest, SWITCH_VDS)
+    above = table.value("ID/W", device.l, width, next_lowest, SWITCH_VDS)
+    if not 0 < base < above:
+        raise SizingError(f"{table.path}: ID does not rise from VGS {lowest:g} to {next_lowest:g} V "
+                          f"at L {device.l:g} W {width:g}")
+    decade = (next_lowest - lowest) / math.log10(above / base)
     thermal = thermal_voltage(table.temp)
-    base = table.value("ID/W", length, 0.0, SWITCH_VDS) * width
-    slope = 1 + table.value("GMB/GM", length, 0.0, SWITCH_VDS)
     drain = (1 - math.exp(-vds / thermal)) / (1 - math.exp(-SWITCH_VDS / thermal))
-    return base * math.exp(-reverse / (slope * thermal)) * drain
+    return base * device.w * 10 ** (-(reverse + lowest) / decade) * drain
 
 
 def fingers(w: float, l: float) -> MOS:
     """A device of width w split into fingers of at most FINGER_MAX, each rounded to 10 nm."""
     count = math.ceil(w / FINGER_MAX - 1e-9)
-    return MOS(round(w / count, 2) * count, l, count)
+    return MOS(round(round(w / count, 2) * count, 6), l, count)
+
+
+def solve_width(width_for, start: float, length: float, tolerance: float = 1e-6) -> MOS:
+    """Device whose width is width_for(finger width), found by iteration from start.
+
+    A table figure per um depends on the finger width, which depends on the
+    width being solved, so the width is looked up again at its own fingers
+    until it no longer moves.
+    """
+    width = start
+    for _ in range(50):
+        device = fingers(width, length)
+        updated = width_for(width / device.nf)
+        if abs(updated / width - 1) < tolerance:
+            return fingers(updated, length)
+        width = updated
+    raise SizingError(f"width at L {length} did not converge: last {width:.4g} um")

@@ -45,14 +45,19 @@ from novum.spice import SpiceError, printed
 
 DEVICES = kit.MODEL_LENGTH
 LENGTHS = (0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0)
-WIDTH = 5.0
+WIDTHS = (0.42, 0.55, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)
 VGS_SWEEP = (0.0, 1.3, 0.025)
 VDS_SWEEP = (0.05, 1.3, 0.05)
 
-# model quantity per table key, overlap terms added to cgg
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgso", "cgdo", "cgbo")
-KEYS = {"ID": ("id",), "GM": ("gm",), "GDS": ("gds",), "GMB": ("gmbs",), "VTH": ("vth",),
-        "CGG": ("cgg", "cgso", "cgdo", "cgbo")}
+# gate step either side of the sweep for the terminal gm
+STEP = 1e-3
+
+# sweep vectors of each point, the source currents of the three gate copies first
+QUANTITIES = ("source", "upper", "lower", "gds", "gmbs", "vth", "cgg", "cgso", "cgdo", "cgbo")
+MODEL = QUANTITIES[3:]
+
+BIAS_TOLERANCE = 1e-6
+
 
 def axis(start: float, stop: float, step: float) -> np.ndarray:
     count = round((stop - start) / step) + 1
@@ -65,117 +70,142 @@ def lengths(device: str) -> list[float]:
     return [length for length in LENGTHS if length >= DEVICES[device]]
 
 
-def instance(device: str) -> str:
-    return kit.device_probe("xdut", device)
+def point_names(length_index: int, width_index: int) -> dict[str, str]:
+    tag = f"{length_index}_{width_index}"
+    return {"middle": f"x{tag}", "upper": f"xu{tag}", "lower": f"xl{tag}"}
 
 
-def sweep_deck(device: str, entry: Corner, lengths_um: list[float], vgs_sweep, vds_sweep) -> str:
+def sweep_deck(device: str, entry: Corner, lengths_um: list[float], widths_um: list[float],
+               vgs_sweep, vds_sweep) -> str:
     sign = -1 if device.startswith("p") else 1
     vgs = " ".join(f"{sign * value:g}" for value in vgs_sweep)
     vds = " ".join(f"{sign * value:g}" for value in vds_sweep)
-    vectors = " ".join(["v(g)", "v(d)"] + [f"{instance(device)}[{q}]" for q in QUANTITIES])
     lines = [
-        f"* gm/ID sweep of {kit.model_name(device)} at {entry.name}, {entry.temp:g} C, W = {WIDTH:g} um",
+        f"* gm/ID sweep of {kit.model_name(device)} at {entry.name}, {entry.temp:g} C",
         *kit.model_lines(entry.process),
         f".temp {entry.temp:g}",
-        f".param length={lengths_um[0]:g}",
         "vgs g 0 0",
         "vds d 0 0",
-        f"xdut d g 0 0 {kit.model_name(device)} w={WIDTH:g} l={{length}} nf=1",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "option numdgt=12",
+        f"vup gu g {sign * STEP:g}",
+        f"vdown gl g {-sign * STEP:g}",
     ]
-    # reset re-parses the netlist, so every length gets its own bin and
-    # length-dependent instance terms, unlike an alter of the device
-    for index, length in enumerate(lengths_um):
-        if index:
-            lines += [f"alterparam length={length:g}", "reset"]
-        lines += [f"save {vectors}", f"dc vgs {vgs} vds {vds}", f"wrdata sweep{index}.txt {vectors}"]
+
+    # every point is its own instance, with the kit terms of its own length and width;
+    # the source of each sits on an ammeter, because the drain current also carries
+    # the gmin that ngspice puts across the drain junction
+    vectors = []
+    for i, length in enumerate(lengths_um):
+        group = ["v(g)", "v(d)"]
+        for j, width in enumerate(widths_um):
+            names = point_names(i, j)
+            for role, gate in (("middle", "g"), ("upper", "gu"), ("lower", "gl")):
+                name = names[role]
+                lines += [f"v{name} s{name} 0 0",
+                          kit.mos_instance(name, ["d", gate, f"s{name}", "0"], device, width, length)]
+            probe = kit.device_probe(names["middle"], device)
+            group += [f"v{names[role]}#branch" for role in ("middle", "upper", "lower")]
+            group += [f"{probe}[{q}]" for q in MODEL]
+        vectors.append(" ".join(group))
+
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option numdgt=12"]
+    lines += [f"save {group}" for group in vectors]
+    lines.append(f"dc vgs {vgs} vds {vds}")
+    lines += [f"wrdata sweep{i}.txt {group}" for i, group in enumerate(vectors)]
     lines += ["quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_sweep(path: Path, sign: int, vgs: np.ndarray, vds: np.ndarray) -> dict[str, np.ndarray]:
+def read_sweep(path: Path, sign: int, vgs: np.ndarray, vds: np.ndarray, count: int = 1) -> dict[str, np.ndarray]:
+    """The quantities of count points of one length, each of shape (count, VGS, VDS)."""
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise TableError(f"cannot read sweep {path}: {error}") from error
-    if data.shape != (len(vgs) * len(vds), 3 + len(QUANTITIES)):
-        raise TableError(f"{path}: {data.shape} values, expected {len(vgs) * len(vds)} points")
+    if data.shape != (len(vgs) * len(vds), 3 + count * len(QUANTITIES)):
+        raise TableError(f"{path}: {data.shape} values, expected {len(vgs) * len(vds)} points "
+                         f"of {3 + count * len(QUANTITIES)} columns")
 
     # ngspice steps VGS inside VDS
     grid = data.reshape(len(vds), len(vgs), -1).transpose(1, 0, 2)
-    if (np.abs(sign * grid[:, :, 1] - vgs[:, None]).max() > 1e-6
-            or np.abs(sign * grid[:, :, 2] - vds[None, :]).max() > 1e-6):
+    if (np.abs(sign * grid[:, :, 1] - vgs[:, None]).max() > BIAS_TOLERANCE
+            or np.abs(sign * grid[:, :, 2] - vds[None, :]).max() > BIAS_TOLERANCE):
         raise TableError(f"{path}: bias points do not match the sweep axes")
-    return {q: grid[:, :, 3 + i] for i, q in enumerate(QUANTITIES)}
+    values = grid[:, :, 3:].reshape(len(vgs), len(vds), count, len(QUANTITIES))
+    return {q: values[:, :, :, i].transpose(2, 0, 1) for i, q in enumerate(QUANTITIES)}
+
+
+def quantities(sweep: dict[str, np.ndarray], sign: int) -> dict[str, np.ndarray]:
+    """Table keys from the sweep vectors; PMOS values as magnitudes."""
+    return {
+        "ID": sign * sweep["source"],
+        "GM": sign * (sweep["upper"] - sweep["lower"]) / (2 * STEP),
+        "GDS": sweep["gds"],
+        "GMB": sweep["gmbs"],
+        "VTH": np.abs(sweep["vth"]),
+        "CGG": sweep["cgg"] + sweep["cgso"] + sweep["cgdo"] + sweep["cgbo"],
+    }
 
 
 def build(device: str, entry: Corner, folder: Path, lengths_um: list[float] | None = None,
-          vgs_sweep=VGS_SWEEP, vds_sweep=VDS_SWEEP) -> Path:
+          widths_um: list[float] | None = None, vgs_sweep=VGS_SWEEP, vds_sweep=VDS_SWEEP) -> Path:
     """Sweep one device at one corner and save DEVICE_CORNER.npz in folder."""
-    lengths_um = lengths_um or lengths(device)
+    lengths_um = list(lengths_um or lengths(device))
+    widths_um = list(widths_um or WIDTHS)
     if min(lengths_um) < DEVICES[device]:
         raise TableError(f"{device} has no model below L = {DEVICES[device]} um")
+    if min(widths_um) < kit.FINGER_WIDTH:
+        raise TableError(f"{device} has no finger narrower than {kit.FINGER_WIDTH} um")
     vgs, vds = axis(*vgs_sweep), axis(*vds_sweep)
     stem = f"{device}_{entry.name}"
     work = Path(folder) / "work" / stem
     for old in work.glob("sweep*.txt"):
         old.unlink()
-    kit.ngspice(sweep_deck(device, entry, lengths_um, vgs_sweep, vds_sweep), work, stem)
+    kit.ngspice(sweep_deck(device, entry, lengths_um, widths_um, vgs_sweep, vds_sweep), work, stem)
 
     sign = -1 if device.startswith("p") else 1
-    sweeps = [read_sweep(work / f"sweep{i}.txt", sign, vgs, vds) for i in range(len(lengths_um))]
+    sweeps = [quantities(read_sweep(work / f"sweep{i}.txt", sign, vgs, vds, len(widths_um)), sign)
+              for i in range(len(lengths_um))]
     for index in range(len(lengths_um)):
         (work / f"sweep{index}.txt").unlink()
-    arrays = {}
-    for key, parts in KEYS.items():
-        value = np.stack([sum(s[q] for q in parts) for s in sweeps])
-        arrays[key] = np.abs(value) if sign < 0 and key in ("ID", "VTH") else value
+    arrays = {key: np.stack([s[key] for s in sweeps]) for key in sweeps[0]}
     for key in ("ID", "GM", "CGG"):
-        if not np.all(arrays[key][:, 1:, :] > 0):
+        if not np.all(arrays[key][:, :, 1:, :] > 0):
             raise TableError(f"{stem}: {key} is not positive over the table")
 
     path = Path(folder) / f"{stem}.npz"
-    np.savez_compressed(path, **arrays, L=np.array(lengths_um, dtype=float), VGS=vgs, VDS=vds,
-                        W=np.array(WIDTH), device=np.array(device), corner=np.array(entry.name),
+    np.savez_compressed(path, **arrays, L=np.array(lengths_um, dtype=float), W=np.array(widths_um, dtype=float),
+                        VGS=vgs, VDS=vds, device=np.array(device), corner=np.array(entry.name),
                         process=np.array(entry.process), temp=np.array(entry.temp))
     load(path)
     return path
 
 
-# spot check
+# direct operating points
 
-def operating_point(device: str, entry: Corner, length: float, vgs: float, vds: float,
-                    folder: Path, delta: float = 1e-3) -> dict[str, float]:
-    """Direct .op of one device: drain current, and gm as a central difference of it."""
+def operating_points(device: str, entry: Corner, points: list[tuple[float, float, float, float]],
+                     folder: Path, stem: str = "direct") -> list[dict[str, float]]:
+    """ID, terminal gm and gate capacitance of the netlisted device at each (L, W, VGS, VDS).
+
+    ID is read at the source from .op, and gm and Cgg from the source and gate
+    currents of a 1 Hz AC run with the gate driven.
+    """
     sign = -1 if device.startswith("p") else 1
-    deck = "\n".join([
-        f"* spot check of {kit.model_name(device)} at {entry.name}, {entry.temp:g} C, "
-        f"L = {length:g} um, VGS = {vgs:g} V, VDS = {vds:g} V",
-        *kit.model_lines(entry.process),
-        f".temp {entry.temp:g}",
-        f"vgs g 0 {sign * vgs:g}",
-        f"vds d 0 {sign * vds:g}",
-        f"xdut d g 0 0 {kit.model_name(device)} w={WIDTH:g} l={length:g} nf=1",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let drain = abs(vds#branch)",
-        f"let model_gm = {instance(device)}[gm]",
-        f"let model_gmb = {instance(device)}[gmbs]",
-        "print drain model_gm model_gmb",
-        f"dc vgs {sign * (vgs - delta):g} {sign * (vgs + delta):g} {sign * delta:g}",
-        "let steps = abs(vds#branch)",
-        f"let difference_gm = (steps[2] - steps[0]) / {2 * delta:g}",
-        "print difference_gm",
-        "quit 0", ".endc", ".end", ""])
-    output = kit.ngspice(deck, Path(folder), f"spot_{device}_{entry.name}")
-    return {"ID": printed(output, "drain"), "GM": printed(output, "difference_gm"),
-            "model_gm": printed(output, "model_gm"), "GMB": printed(output, "model_gmb")}
+    lines = [f"* operating points of {kit.model_name(device)} at {entry.name}, {entry.temp:g} C",
+             *kit.model_lines(entry.process), f".temp {entry.temp:g}"]
+    for i, (length, width, vgs, vds) in enumerate(points):
+        lines += [f"vg{i} g{i} 0 dc {sign * vgs:g} ac 1", f"vd{i} d{i} 0 {sign * vds:g}", f"vs{i} s{i} 0 0",
+                  kit.mos_instance(f"x{i}", [f"d{i}", f"g{i}", f"s{i}", "0"], device, width, length)]
+    control = ["set num_threads=1", "op"]
+    control += [f"let drain{i} = abs(vs{i}#branch)" for i in range(len(points))]
+    control += [f"print drain{i}" for i in range(len(points))]
+    control.append("ac lin 1 1 1")
+    for i in range(len(points)):
+        control += [f"let gm{i} = abs(real(vs{i}#branch))", f"let cgg{i} = abs(imag(vg{i}#branch)) / (2 * pi)"]
+    control += [f"print gm{i} cgg{i}" for i in range(len(points))]
+    deck = "\n".join(lines + [".control", *control, "quit 0", ".endc", ".end", ""])
+    output = kit.ngspice(deck, Path(folder), f"{stem}_{device}_{entry.name}")
+    return [{"ID": printed(output, f"drain{i}"), "GM": printed(output, f"gm{i}"), "CGG": printed(output, f"cgg{i}")}
+            for i in range(len(points))]
 
 
 def compare(name: str, table_value: float, direct_value: float, tolerance: float) -> float:
@@ -200,10 +230,10 @@ SPOT_TOLERANCE = 0.01
 WEAK_TOLERANCE = 0.05
 
 
-def weak_inversion(table: Table, length: float, vgs: float, vds: float) -> dict[str, float]:
+def weak_inversion(table: Table, length: float, width: float, vgs: float, vds: float) -> dict[str, float]:
     """gm/ID against 1/(n UT), n = 1 + gmb/gm, UT = kT/q at the table's temperature."""
-    gm_id = table.value("GM/ID", length, vgs, vds)
-    n = 1 + table.value("GMB/GM", length, vgs, vds)
+    gm_id = table.value("GM/ID", length, width, vgs, vds)
+    n = 1 + table.value("GMB/GM", length, width, vgs, vds)
     thermal = thermal_voltage(table.temp)
     limit = 1 / (n * thermal)
     return {"gm_id": gm_id, "n": n, "ut": thermal, "limit": limit, "ratio": gm_id / limit}
@@ -213,8 +243,17 @@ def check_weak_inversion(result: dict[str, float], tolerance: float = WEAK_TOLER
     return compare("weak-inversion gm/ID", result["gm_id"], result["limit"], tolerance)
 
 
-SPOT = {"device": kit.NMOS_LVT, "corner": "tt", "length": 1.0, "vgs": 0.5, "vds": 0.6}
-WEAK = {"device": kit.NMOS_LVT, "length": 1.0, "vgs": 0.0, "vds": 0.6}
+# table points of every device at tt, as (L, W, VGS, VDS)
+SPOT_CORNER = "tt"
+SPOT_WIDTHS = (0.42, 1.0, 5.0)
+SPOT = [(1.0, width, 0.5, 0.6) for width in SPOT_WIDTHS]
+
+# a point between table lengths and one between table widths, each with a tolerance
+# that holds the mid-point errors given in the module text
+MIDPOINT_DEVICE = kit.NMOS_LVT
+MIDPOINTS = (((0.7, 0.42, 0.5, 0.6), 0.1), ((1.0, 0.65, 0.5, 0.6), 0.02))
+
+WEAK = {"device": kit.NMOS_LVT, "length": 1.0, "width": 5.0, "vgs": 0.0, "vds": 0.6}
 
 
 def matching(folder: Path, device: str, entry: Corner) -> Table:
@@ -225,29 +264,46 @@ def matching(folder: Path, device: str, entry: Corner) -> Table:
     return table
 
 
-def spot_check(folder: Path, corners: list[Corner]) -> list[str]:
-    """Table point against ngspice, and the weak-inversion limit; raises on a miss."""
+def against_direct(table: Table, points, direct, tolerance: float, misses: list[str]) -> list[str]:
+    """Report lines of ID and gm at each point; a miss is added to misses."""
     report = []
-    entry = next((c for c in corners if c.name == SPOT["corner"]), None)
+    for point, measured in zip(points, direct):
+        where = f"{table.device} L {point[0]:g} W {point[1]:g} VGS {point[2]:g} VDS {point[3]:g}"
+        for key in ("ID", "GM"):
+            value = table.value(key, *point)
+            try:
+                error = compare(f"{where} {key}", value, measured[key], tolerance)
+                status = "pass"
+            except TableError as miss:
+                misses.append(str(miss))
+                error = value / measured[key] - 1 if measured[key] > 0 else math.nan
+                status = "FAIL"
+            report.append(f"{where} {key} table {value:.6g} ngspice {measured[key]:.6g} "
+                          f"error {error:+.3%} within {tolerance:.0%} {status}")
+    return report
+
+
+def spot_check(folder: Path, corners: list[Corner]) -> list[str]:
+    """Table points against the netlisted device in ngspice, and the weak-inversion limit; raises on a miss."""
+    folder = Path(folder)
+    entry = next((c for c in corners if c.name == SPOT_CORNER), None)
     if entry is None:
-        raise TableError(f"no corner {SPOT['corner']} for the spot check")
-    table = matching(Path(folder), SPOT["device"], entry)
-    direct = operating_point(SPOT["device"], entry, SPOT["length"], SPOT["vgs"], SPOT["vds"],
-                             Path(folder) / "work")
-    misses = []
-    for key in ("ID", "GM"):
-        value = table.value(key, SPOT["length"], SPOT["vgs"], SPOT["vds"])
-        try:
-            error = compare(key, value, direct[key], SPOT_TOLERANCE)
-            status = "pass"
-        except TableError as miss:
-            misses.append(str(miss))
-            error, status = value / direct[key] - 1, "FAIL"
-        report.append(f"{key} = table {value:.6g} ngspice {direct[key]:.6g} error {error:+.3%} {status}")
+        raise TableError(f"no corner {SPOT_CORNER} for the spot check")
+    report: list[str] = []
+    misses: list[str] = []
+    for device in DEVICES:
+        table = matching(folder, device, entry)
+        direct = operating_points(device, entry, SPOT, folder / "work", "spot")
+        report += against_direct(table, SPOT, direct, SPOT_TOLERANCE, misses)
+    table = matching(folder, MIDPOINT_DEVICE, entry)
+    points = [point for point, _ in MIDPOINTS]
+    direct = operating_points(MIDPOINT_DEVICE, entry, points, folder / "work", "midpoint")
+    for (point, tolerance), measured in zip(MIDPOINTS, direct):
+        report += against_direct(table, [point], [measured], tolerance, misses)
 
     for entry in corners:
-        weak_table = matching(Path(folder), WEAK["device"], entry)
-        weak = weak_inversion(weak_table, WEAK["length"], WEAK["vgs"], WEAK["vds"])
+        weak_table = matching(folder, WEAK["device"], entry)
+        weak = weak_inversion(weak_table, WEAK["length"], WEAK["width"], WEAK["vgs"], WEAK["vds"])
         try:
             check_weak_inversion(weak)
             status = "pass"
@@ -262,6 +318,57 @@ def spot_check(folder: Path, corners: list[Corner]) -> list[str]:
     return report
 
 
+# interpolation error
+
+MIDPOINT_BIASES = ((0.2, 0.6), (0.5, 0.6), (0.9, 0.6))
+
+
+def midpoints(values) -> list[float]:
+    return [round(math.sqrt(a * b), 4) for a, b in zip(values, values[1:])]
+
+
+def interpolation_points(table: Table) -> list[tuple[str, tuple[float, float, float, float]]]:
+    """Mid-points between table lengths at the spot widths, and between table widths at three lengths."""
+    points = []
+    for length in midpoints(table.L):
+        for width in SPOT_WIDTHS:
+            points += [("length", (length, width, vgs, vds)) for vgs, vds in MIDPOINT_BIASES]
+    for width in midpoints(table.W):
+        for length in (float(table.L[0]), 1.0, 4.0):
+            points += [("width", (length, width, vgs, vds)) for vgs, vds in MIDPOINT_BIASES]
+    return points
+
+
+def interpolation_errors(table: Table, entry: Corner, folder: Path) -> list[dict]:
+    """ID/W and gm/ID of the table against ngspice at every mid-point."""
+    points = interpolation_points(table)
+    direct = operating_points(table.device, entry, [p for _, p in points], Path(folder), "interpolation")
+    rows = []
+    for (kind, point), measured in zip(points, direct):
+        rows.append({"kind": kind, "point": point,
+                     "ID/W": table.value("ID", *point) / measured["ID"] - 1,
+                     "GM/ID": table.value("GM/ID", *point) / (measured["GM"] / measured["ID"]) - 1})
+    return rows
+
+
+def worst(rows: list[dict], kind: str, key: str) -> dict:
+    return max((r for r in rows if r["kind"] == kind), key=lambda r: abs(r[key]))
+
+
+def interpolation_report(folder: Path, entry: Corner) -> list[str]:
+    report = []
+    for device in DEVICES:
+        table = matching(Path(folder), device, entry)
+        rows = interpolation_errors(table, entry, Path(folder) / "work")
+        for kind in ("length", "width"):
+            for key in ("ID/W", "GM/ID"):
+                row = worst(rows, kind, key)
+                count = sum(1 for r in rows if r["kind"] == kind)
+                report.append(f"{device} {entry.name} mid-{kind} {key}: worst {row[key]:+.2%} of {count} points, "
+                              "at L {:g} W {:g} VGS {:g} VDS {:g}".format(*row["point"]))
+    return report
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m novum.tables")
     parser.add_argument("--limits", type=Path, required=True)
@@ -272,6 +379,7 @@ def main(argv: list[str] | None = None) -> int:
     one = commands.add_parser("build")
     one.add_argument("stem", help="DEVICE_CORNER")
     commands.add_parser("spot-check")
+    commands.add_parser("interpolation").add_argument("--corner", default=SPOT_CORNER)
     args = parser.parse_args(argv)
 
     try:
@@ -289,8 +397,11 @@ def main(argv: list[str] | None = None) -> int:
             path = build(match.group(1), entry, args.out)
             table = load(path)
             print(f"{path}: {table.device} at {table.corner} ({table.process}, {table.temp:g} C), "
-                  f"L {' '.join(f'{x:g}' for x in table.L)} um, {len(table.VGS)} x {len(table.VDS)} bias points, "
+                  f"L {' '.join(f'{x:g}' for x in table.L)} um, W {' '.join(f'{x:g}' for x in table.W)} um, "
+                  f"{len(table.VGS)} x {len(table.VDS)} bias points, "
                   f"{time.monotonic() - start:.1f} s")
+        elif args.command == "interpolation":
+            print("\n".join(interpolation_report(args.out, config.corner(args.corner, args.limits))))
         else:
             print("\n".join(spot_check(args.out, corners)))
     except (TableError, ConfigError, SpiceError) as error:

@@ -10,27 +10,28 @@ N = 1.3
 LENGTHS = np.array([0.5, 1.0, 2.0])
 VGS = np.round(np.arange(0, 1.001, 0.025), 9)
 VDS = np.array([0.1, 0.5, 0.9])
-WIDTH = 5.0
+WIDTHS = np.array([0.42, 1.0, 5.0])
 
 
-def current(length, vgs, vds):
-    """EKV drain current of a W = 5 um device with ID proportional to 1/L."""
+def current(length, width, vgs, vds):
+    """EKV drain current with ID proportional to W^1.1 / L."""
     inversion = np.log1p(np.exp((vgs - 0.4) / (2 * N * UT))) ** 2
-    return 1e-6 * WIDTH / length * inversion * (1 + 0.1 * vds)
+    return 1e-6 * width ** 1.1 / length * inversion * (1 + 0.1 * vds)
 
 
-def transconductance(length, vgs, vds):
+def transconductance(length, width, vgs, vds):
     x = (vgs - 0.4) / (2 * N * UT)
-    return 1e-6 * WIDTH / length * 2 * np.log1p(np.exp(x)) / (1 + np.exp(-x)) / (2 * N * UT) * (1 + 0.1 * vds)
+    return (1e-6 * width ** 1.1 / length * 2 * np.log1p(np.exp(x)) / (1 + np.exp(-x)) / (2 * N * UT)
+            * (1 + 0.1 * vds))
 
 
 def arrays(**override):
-    length, vgs, vds = np.meshgrid(LENGTHS, VGS, VDS, indexing="ij")
+    length, width, vgs, vds = np.meshgrid(LENGTHS, WIDTHS, VGS, VDS, indexing="ij")
     content = {
-        "ID": current(length, vgs, vds), "GM": transconductance(length, vgs, vds),
-        "GDS": 0.1 * current(length, vgs, vds), "CGG": 1e-15 * WIDTH * length * (1 + vgs),
-        "VTH": 0.4 + 0 * vgs, "GMB": 0.3 * transconductance(length, vgs, vds),
-        "L": LENGTHS, "VGS": VGS, "VDS": VDS, "W": np.array(WIDTH), "device": np.array("nfet_01v8_lvt"),
+        "ID": current(length, width, vgs, vds), "GM": transconductance(length, width, vgs, vds),
+        "GDS": 0.1 * current(length, width, vgs, vds), "CGG": 1e-15 * width * length * (1 + vgs),
+        "VTH": 0.4 + 0 * vgs, "GMB": 0.3 * transconductance(length, width, vgs, vds),
+        "L": LENGTHS, "W": WIDTHS, "VGS": VGS, "VDS": VDS, "device": np.array("nfet_01v8_lvt"),
         "corner": np.array("tt"), "process": np.array("tt"), "temp": np.array(27.0),
     }
     content.update(override)
@@ -45,80 +46,91 @@ def table(tmp_path):
 
 
 def test_metadata(table):
-    assert (table.device, table.corner, table.process, table.temp, table.W) == ("nfet_01v8_lvt", "tt", "tt", 27.0, 5.0)
+    assert (table.device, table.corner, table.process, table.temp) == ("nfet_01v8_lvt", "tt", "tt", 27.0)
+    assert list(table.W) == [0.42, 1.0, 5.0]
 
 
 def test_values_and_ratios_on_grid(table):
-    assert table.value("ID", 1.0, 0.4, 0.5) == pytest.approx(current(1.0, 0.4, 0.5), rel=1e-12)
-    assert table.value("gm/id", 2.0, 0.3, 0.9) == pytest.approx(
-        transconductance(2.0, 0.3, 0.9) / current(2.0, 0.3, 0.9), rel=1e-12)
-    assert table.value("ID/W", 0.5, 0.6, 0.1) == pytest.approx(current(0.5, 0.6, 0.1) / WIDTH, rel=1e-12)
-    assert table.value("GDS/ID", 1.0, 0.7, 0.5) == pytest.approx(0.1)
-    assert table.value("CGG/W", 2.0, 1.0, 0.9) == pytest.approx(4e-15)
+    assert table.value("ID", 1.0, 5.0, 0.4, 0.5) == pytest.approx(current(1.0, 5.0, 0.4, 0.5), rel=1e-12)
+    assert table.value("gm/id", 2.0, 0.42, 0.3, 0.9) == pytest.approx(
+        transconductance(2.0, 0.42, 0.3, 0.9) / current(2.0, 0.42, 0.3, 0.9), rel=1e-12)
+    assert table.value("ID/W", 0.5, 1.0, 0.6, 0.1) == pytest.approx(current(0.5, 1.0, 0.6, 0.1), rel=1e-12)
+    assert table.value("ID/W", 0.5, 0.42, 0.6, 0.1) == pytest.approx(current(0.5, 0.42, 0.6, 0.1) / 0.42,
+                                                                      rel=1e-12)
+    assert table.value("GDS/ID", 1.0, 5.0, 0.7, 0.5) == pytest.approx(0.1)
+    assert table.value("CGG/W", 2.0, 0.42, 1.0, 0.9) == pytest.approx(4e-15)
 
 
 def test_interpolation_between_points(table):
-    # ID goes as 1/L, which log-log interpolation follows exactly
-    assert table.value("ID", 0.7, 0.5, 0.5) == pytest.approx(current(0.7, 0.5, 0.5), rel=1e-9)
-    assert table.value("ID", 1.0, 0.1125, 0.3) == pytest.approx(current(1.0, 0.1125, 0.3), rel=2e-3)
-    assert table.value("GM/ID", 1.3, 0.525, 0.7) == pytest.approx(
-        transconductance(1.3, 0.525, 0.7) / current(1.3, 0.525, 0.7), rel=5e-3)
+    # ID goes as W^1.1 / L, which log-log interpolation follows exactly
+    assert table.value("ID", 0.7, 5.0, 0.5, 0.5) == pytest.approx(current(0.7, 5.0, 0.5, 0.5), rel=1e-9)
+    assert table.value("ID", 1.0, 2.2, 0.5, 0.5) == pytest.approx(current(1.0, 2.2, 0.5, 0.5), rel=1e-9)
+    assert table.value("ID/W", 1.4, 0.65, 0.5, 0.5) == pytest.approx(current(1.4, 0.65, 0.5, 0.5) / 0.65,
+                                                                      rel=1e-9)
+    assert table.value("ID", 1.0, 5.0, 0.1125, 0.3) == pytest.approx(current(1.0, 5.0, 0.1125, 0.3), rel=2e-3)
+    assert table.value("GM/ID", 1.3, 3.0, 0.525, 0.7) == pytest.approx(
+        transconductance(1.3, 3.0, 0.525, 0.7) / current(1.3, 3.0, 0.525, 0.7), rel=5e-3)
 
 
-@pytest.mark.parametrize("point", [(0.49, 0.5, 0.5), (2.01, 0.5, 0.5), (1.0, -0.01, 0.5),
-                                   (1.0, 1.01, 0.5), (1.0, 0.5, 0.09), (1.0, 0.5, 0.91),
-                                   (1.0, math.nan, 0.5), (0.0, 0.5, 0.5)])
+@pytest.mark.parametrize("point", [(0.49, 1.0, 0.5, 0.5), (2.01, 1.0, 0.5, 0.5), (1.0, 1.0, -0.01, 0.5),
+                                   (1.0, 1.0, 1.01, 0.5), (1.0, 1.0, 0.5, 0.09), (1.0, 1.0, 0.5, 0.91),
+                                   (1.0, 1.0, math.nan, 0.5), (0.0, 1.0, 0.5, 0.5),
+                                   (1.0, 0.4199, 0.5, 0.5), (1.0, 5.0001, 0.5, 0.5), (1.0, 0.0, 0.5, 0.5),
+                                   (1.0, -1.0, 0.5, 0.5), (1.0, math.nan, 0.5, 0.5), (math.nan, 1.0, 0.5, 0.5)])
 def test_outside_the_table_fails(table, point):
     with pytest.raises(TableError, match="outside"):
         table.value("ID", *point)
 
 
 def test_edges_are_inside(table):
-    assert table.value("ID", 0.5, 0.0, 0.1) > 0
-    assert table.value("ID", 2.0, 1.0, 0.9) > 0
+    assert table.value("ID", 0.5, 0.42, 0.0, 0.1) > 0
+    assert table.value("ID", 2.0, 5.0, 1.0, 0.9) > 0
 
 
-@pytest.mark.parametrize("expression", ["IDS", "GM/ID/W", "W/ID", "", "GM/XX"])
+@pytest.mark.parametrize("expression", ["IDS", "GM/ID/W", "W/ID", "", "GM/XX", "W"])
 def test_unknown_expression_fails(table, expression):
     with pytest.raises(TableError):
-        table.value(expression, 1.0, 0.5, 0.5)
+        table.value(expression, 1.0, 1.0, 0.5, 0.5)
 
 
 @pytest.mark.parametrize("vgs", [0.2, 0.375, 0.5, 0.8])
-def test_sizing_round_trip(table, vgs):
-    target = transconductance(1.0, vgs, 0.5) / current(1.0, vgs, 0.5)
-    found, density = table.sizing(target, 1.0, 0.5)
-    assert table.value("GM/ID", 1.0, found, 0.5) == pytest.approx(target, rel=1e-9)
+@pytest.mark.parametrize("width", [0.42, 2.0])
+def test_sizing_round_trip(table, vgs, width):
+    target = transconductance(1.0, width, vgs, 0.5) / current(1.0, width, vgs, 0.5)
+    found, density = table.sizing(target, 1.0, width, 0.5)
+    assert table.value("GM/ID", 1.0, width, found, 0.5) == pytest.approx(target, rel=1e-9)
     assert found == pytest.approx(vgs, abs=1e-3)
-    assert density == pytest.approx(current(1.0, vgs, 0.5) / WIDTH, rel=0.02)
+    assert density == pytest.approx(current(1.0, width, vgs, 0.5) / width, rel=0.02)
 
 
 def test_sizing_outside_fails(table):
-    top = table.value("GM/ID", 1.0, 0.0, 0.5)
-    bottom = table.value("GM/ID", 1.0, 1.0, 0.5)
-    table.sizing(top, 1.0, 0.5)
-    table.sizing(bottom, 1.0, 0.5)
+    top = table.value("GM/ID", 1.0, 1.0, 0.0, 0.5)
+    bottom = table.value("GM/ID", 1.0, 1.0, 1.0, 0.5)
+    table.sizing(top, 1.0, 1.0, 0.5)
+    table.sizing(bottom, 1.0, 1.0, 0.5)
     for target in (top * 1.001, bottom * 0.999):
         with pytest.raises(TableError, match="outside"):
-            table.sizing(target, 1.0, 0.5)
+            table.sizing(target, 1.0, 1.0, 0.5)
     with pytest.raises(TableError, match="outside"):
-        table.sizing(10.0, 4.0, 0.5)
+        table.sizing(10.0, 4.0, 1.0, 0.5)
+    with pytest.raises(TableError, match="outside"):
+        table.sizing(top, 1.0, 5.5, 0.5)
 
 
 def test_sizing_skips_leakage_bump(tmp_path):
     content = arrays()
     bump = (VGS >= 0.05) & (VGS <= 0.1)
     content["GM"] = content["GM"].copy()
-    content["GM"][:, bump, :] *= 0.5
+    content["GM"][:, :, bump, :] *= 0.5
     path = tmp_path / "bump.npz"
     np.savez(path, **content)
     table = load(path)
-    assert table.value("GM/ID", 1.0, 0.125, 0.5) > table.value("GM/ID", 1.0, 0.1, 0.5)
-    plateau = table.value("GM/ID", 1.0, 0.0, 0.5)
-    assert plateau > table.value("GM/ID", 1.0, 0.125, 0.5)
+    assert table.value("GM/ID", 1.0, 1.0, 0.125, 0.5) > table.value("GM/ID", 1.0, 1.0, 0.1, 0.5)
+    plateau = table.value("GM/ID", 1.0, 1.0, 0.0, 0.5)
+    assert plateau > table.value("GM/ID", 1.0, 1.0, 0.125, 0.5)
     with pytest.raises(TableError, match="outside"):
-        table.sizing(plateau, 1.0, 0.5)
-    vgs, _ = table.sizing(table.value("GM/ID", 1.0, 0.3, 0.5), 1.0, 0.5)
+        table.sizing(plateau, 1.0, 1.0, 0.5)
+    vgs, _ = table.sizing(table.value("GM/ID", 1.0, 1.0, 0.3, 0.5), 1.0, 1.0, 0.5)
     assert vgs == pytest.approx(0.3, abs=2e-3)
 
 
@@ -140,11 +152,17 @@ def test_garbled_table_fails(tmp_path):
 
 
 @pytest.mark.parametrize("override", [
-    {"GM": None}, {"temp": None}, {"device": None},
-    {"ID": np.zeros((3, 4, 3))},
+    {"GM": None}, {"temp": None}, {"device": None}, {"W": None},
+    {"ID": np.zeros((3, 3, 4, 3))},
     {"VGS": VGS[::-1]},
     {"L": np.array([0.0, 1.0, 2.0])},
-    {"W": np.array(0.0)},
+    {"W": np.array(5.0)},
+    {"W": np.array([0.0, 1.0, 5.0])},
+    {"W": np.array([0.42, 5.0, 1.0])},
+    {"W": np.array([0.42, 1.0, np.nan])},
+    {"L": np.array([0.5, 0.5, 2.0])},
+    {"W": np.array([0.42, 0.42, 5.0])},
+    {"VDS": np.array([0.1, 0.5, 0.5])},
 ])
 def test_broken_table_fails(tmp_path, override):
     path = tmp_path / "broken.npz"
@@ -156,7 +174,7 @@ def test_broken_table_fails(tmp_path, override):
 def test_non_finite_values_fail(tmp_path):
     content = arrays()
     content["CGG"] = content["CGG"].copy()
-    content["CGG"][1, 2, 0] = np.nan
+    content["CGG"][1, 0, 2, 0] = np.nan
     path = tmp_path / "nan.npz"
     np.savez(path, **content)
     with pytest.raises(TableError, match="CGG"):

@@ -32,7 +32,7 @@ def diode_current(devices: Devices, resistance: float, supply: float) -> float:
     low, high = 1e-10, supply / resistance
     for _ in range(40):
         current = math.sqrt(low * high)
-        vgs = devices.vgs(kit.NMOS, current / DIODE_W, BIAS_L)
+        vgs = devices.vgs(kit.NMOS, current / DIODE_W, BIAS_L, DIODE_W)
         if (supply - vgs) / resistance > current:
             low = current
         else:

@@ -12,8 +12,8 @@ from novum.cells import focv_bias as bias
 from novum.circuit import MOS, Cell
 from novum.gates import DELAY_N, DELAY_P, LOGIC_N, LOGIC_P, inverter, nand, switch
 from novum.kits import kit
-from novum.sizing import (SWITCH_VDS, Design, Devices, SizingError, channel_charge, fingers, off_current,
-                          overlap_per_width)
+from novum.sizing import (SWITCH_VDS, Design, Devices, SizingError, channel_charge, finger_width, fingers,
+                          off_current, overlap_per_width, solve_width)
 from novum.xschem import Part, write_testbench
 
 NAME = "focv_sample_hold"
@@ -72,17 +72,17 @@ def switch_injection(devices: Devices, gate_p: MOS, gate_n: MOS, level: float) -
     """
     supply = devices.corner.vdd
     pmos, nmos = devices[kit.PMOS_LVT], devices[kit.NMOS_LVT]
-    positive = eq.switch_charge(channel_charge(pmos, gate_p.l, gate_p.w, level),
-                                overlap_per_width(pmos) * gate_p.w, supply)
-    negative = eq.switch_charge(channel_charge(nmos, gate_n.l, gate_n.w, supply - level),
-                                overlap_per_width(nmos) * gate_n.w, supply)
+    positive = eq.switch_charge(channel_charge(pmos, gate_p, level),
+                                overlap_per_width(pmos, finger_width(gate_p)) * gate_p.w, supply)
+    negative = eq.switch_charge(channel_charge(nmos, gate_n, supply - level),
+                                overlap_per_width(nmos, finger_width(gate_n)) * gate_n.w, supply)
     return abs(positive - negative)
 
 
-def gate_conductance(devices: Devices, level: float) -> float:
-    """On-conductance per um of the PMOS of the transmission gate at the given level."""
+def gate_conductance(devices: Devices, level: float, width: float) -> float:
+    """On-conductance per um of the PMOS of the transmission gate, fingers of the given width."""
     pmos = devices[kit.PMOS_LVT]
-    return pmos.value("ID/W", GATE_P_L, level, SWITCH_VDS) / SWITCH_VDS
+    return pmos.value("ID/W", GATE_P_L, width, level, SWITCH_VDS) / SWITCH_VDS
 
 
 def leakage(devices: Devices, gate_p: MOS, gate_n: MOS, level: float, vds: float) -> float:
@@ -92,8 +92,8 @@ def leakage(devices: Devices, gate_p: MOS, gate_n: MOS, level: float, vds: float
     biased; vds is the far side's largest distance from the hold node.
     """
     supply = devices.corner.vdd
-    return (off_current(devices[kit.PMOS_LVT], gate_p.l, gate_p.w, supply - level, vds)
-            + off_current(devices[kit.NMOS_LVT], gate_n.l, gate_n.w, level, vds))
+    return (off_current(devices[kit.PMOS_LVT], gate_p, supply - level, vds)
+            + off_current(devices[kit.NMOS_LVT], gate_n, level, vds))
 
 
 def comparator_kick(devices: Devices) -> float:
@@ -105,7 +105,7 @@ def comparator_kick(devices: Devices) -> float:
     of the supply.
     """
     nmos = devices[kit.NMOS_LVT]
-    return overlap_per_width(nmos) * KICK_PAIR.w * devices.corner.vdd / 4
+    return overlap_per_width(nmos, finger_width(KICK_PAIR)) * KICK_PAIR.w * devices.corner.vdd / 4
 
 
 def size(design: Design) -> None:
@@ -120,16 +120,19 @@ def size(design: Design) -> None:
 
     # hold capacitor and transmission gate, solved together
     capacitance = 1e-12
+    gate_p = MOS(kit.FINGER_WIDTH, GATE_P_L)
     for _ in range(20):
-        conductance = min(gate_conductance(d, SAMPLE_LOW) for d in all_corners)
-        gate_p = MOS(max(kit.FINGER_WIDTH, eq.on_width(gate_time / capacitance, conductance)), GATE_P_L)
+        # the conductance is looked up at the width found last, until the two agree
+        conductance = min(gate_conductance(d, SAMPLE_LOW, finger_width(gate_p)) for d in all_corners)
+        looked_up = gate_p
+        gate_p = fingers(max(kit.FINGER_WIDTH, eq.on_width(gate_time / capacitance, conductance)), GATE_P_L)
         injection = max(switch_injection(d, gate_p, GATE_N, level)
                         for d in all_corners for level in (SAMPLE_LOW, SAMPLE_HIGH))
         leak = max(leakage(d, gate_p, GATE_N, level, slope * benches.HOLD_TIME)
                    for d in all_corners for level in (SAMPLE_LOW, SAMPLE_HIGH))
         kick = max(comparator_kick(d) for d in all_corners)
         updated, limiting = eq.hold_capacitor(injection, kick, leak, benches.HOLD_TIME, INJECTION, KICK, DROOP)
-        if abs(updated / capacitance - 1) < 1e-4:
+        if abs(updated / capacitance - 1) < 1e-4 and gate_p == looked_up:
             break
         capacitance = updated
     else:
@@ -151,15 +154,17 @@ def size(design: Design) -> None:
     resistance = 3e6
     for _ in range(30):
         reference = bias.diode_current(typical, resistance, typical.corner.vdd)
-        pair_density = typical[kit.NMOS_LVT].sizing(PAIR_GM_ID, PAIR_L, 0.3)[1]
-        pair_w = TAIL_UNITS * reference / 2 / pair_density
+        pair_current = TAIL_UNITS * reference / 2
+        pair = solve_width(
+            lambda width: pair_current / typical[kit.NMOS_LVT].sizing(PAIR_GM_ID, PAIR_L, width, 0.3)[1],
+            1.0, PAIR_L)
         gms = {}
         for devices in all_corners:
             c = devices.corner
             for coefficients in (False, True):
                 current = TAIL_UNITS * bias.reference_current(devices, resistance, coefficients) / 2
-                vgs = devices.vgs(kit.NMOS_LVT, current / pair_w, PAIR_L, 0.3)
-                gm = devices[kit.NMOS_LVT].value("GM/ID", PAIR_L, vgs, 0.3) * current
+                vgs = devices.vgs(kit.NMOS_LVT, current / pair.w, PAIR_L, finger_width(pair), 0.3)
+                gm = devices[kit.NMOS_LVT].value("GM/ID", PAIR_L, finger_width(pair), vgs, 0.3) * current
                 key = c.name + ("" if coefficients else " (no tc)")
                 gms[key] = gm
         slowest = min(gms, key=gms.get)
@@ -174,38 +179,50 @@ def size(design: Design) -> None:
                    slowest_gm_corner=slowest, pair_gm_us={k: round(v * 1e6, 3) for k, v in gms.items()})
 
     # mirror wide enough that the pair stays saturated at the top of the input range
-    mirror_w = 1.0
+    limits = []
     margins = {}
     for devices in all_corners:
         c = devices.corner
         current = TAIL_UNITS * bias.reference_current(devices, resistance) / 2
-        vgs_pair = devices.vgs(kit.NMOS_LVT, current / pair_w, PAIR_L, 0.3)
+        vgs_pair = devices.vgs(kit.NMOS_LVT, current / pair.w, PAIR_L, finger_width(pair), 0.3)
         source_high = SAMPLE_HIGH - vgs_pair
         source_low = SAMPLE_LOW - vgs_pair
-        vsg_max = c.vdd - source_high - HEADROOM
-        density_max = devices[kit.PMOS_LVT].value("ID/W", MIRROR_L, vsg_max, vsg_max)
-        mirror_w = max(mirror_w, current / density_max)
+        limits.append((devices, current, c.vdd - source_high - HEADROOM))
         margins[c.name] = round(source_low, 3)
     if min(margins.values()) < HEADROOM:
         raise SizingError(f"tail headroom at the bottom of the input range: {margins}")
-    mirror_w = math.ceil(mirror_w * 10) / 10
-    figures.update(mirror_w=mirror_w, tail_vds=margins)
+
+    def mirror_width(width: float) -> float:
+        return max(1.0, *(current / devices[kit.PMOS_LVT].value("ID/W", MIRROR_L, width, vsg_max, vsg_max)
+                          for devices, current, vsg_max in limits))
+
+    mirror_w = math.ceil(solve_width(mirror_width, 1.0, MIRROR_L).w * 10) / 10
+    for _ in range(10):
+        mirror = fingers(mirror_w, MIRROR_L)
+        if mirror_width(finger_width(mirror)) <= mirror.w + 1e-9:
+            break
+        mirror_w += 0.1
+    else:
+        raise SizingError(f"mirror width does not meet its own fingers at {mirror_w:.1f} um")
+    figures.update(mirror_w=mirror.w, tail_vds=margins)
 
     # second stage for zero systematic offset at tt
     current = TAIL_UNITS * reference / 2
-    vsg = typical.vgs(kit.PMOS_LVT, current / mirror_w, MIRROR_L)
+    vsg = typical.vgs(kit.PMOS_LVT, current / mirror.w, MIRROR_L, finger_width(mirror))
     second_current = SINK_UNITS * reference
-    out = typical[kit.PMOS_LVT].value("ID/W", MIRROR_L, vsg, typical.corner.vdd - 0.8)
-    second_w = eq.second_stage_width(mirror_w, out, second_current)
-    gm2 = typical[kit.PMOS_LVT].value("GM/ID", MIRROR_L, vsg, typical.corner.vdd - 0.8) * second_current
-    figures.update(second_w=second_w, gm2_us=gm2 * 1e6,
+    pmos = typical[kit.PMOS_LVT]
+    drain = typical.corner.vdd - 0.8
+    second = solve_width(
+        lambda width: eq.second_stage_width(mirror.w, pmos.value("ID/W", MIRROR_L, width, vsg, drain), second_current),
+        mirror.w, MIRROR_L)
+    gm2 = pmos.value("GM/ID", MIRROR_L, finger_width(second), vsg, drain) * second_current
+    figures.update(second_w=second.w, gm2_us=gm2 * 1e6,
                    gm2_needed_us=eq.phase_margin_gm(gm_needed, capacitance, miller) * 1e6)
 
     design.sizes[NAME] = Sizes(
-        tail=MOS(TAIL_UNITS * bias.DIODE_W, bias.BIAS_L), pair=fingers(pair_w, PAIR_L),
-        mirror=fingers(mirror_w, MIRROR_L), second=fingers(second_w, MIRROR_L),
+        tail=MOS(TAIL_UNITS * bias.DIODE_W, bias.BIAS_L), pair=pair, mirror=mirror, second=second,
         sink=MOS(SINK_UNITS * bias.DIODE_W, bias.BIAS_L), miller_side=round(miller_side, 2), gate_n=GATE_N,
-        gate_p=fingers(gate_p.w, gate_p.l), park_n=PARK_N, park_p=PARK_P, hold_side=round(hold_side, 2))
+        gate_p=gate_p, park_n=PARK_N, park_p=PARK_P, hold_side=round(hold_side, 2))
     design.figures[NAME] = figures
 
 
