@@ -359,7 +359,7 @@ def interpolation_report(folder: Path, entry: Corner) -> list[str]:
     report = []
     for device in DEVICES:
         table = matching(Path(folder), device, entry)
-        rows = interpolation_errors(table, entry, Path(folder) / "work")
+        rows = interpolation_errors(table, entry, Path(folder) / "work" / f"interpolation_{entry.name}")
         for kind in ("length", "width"):
             for key in ("ID/W", "GM/ID"):
                 row = worst(rows, kind, key)

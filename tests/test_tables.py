@@ -274,22 +274,28 @@ def test_instance_of_a_resistor_fails():
 
 
 # Where the sizing reads Cgg (VDS = 0.05 V, the switches and the overlap at the shortest
-# length), the table's model sum agrees with the 1 Hz AC gate current within 0.5 %.
+# length), the table's model sum agrees with the 1 Hz AC gate current within 0.5 %. In
+# saturation at VDS = 1.2 V it agrees as well or reads high, by less than 10 % at the same points.
 CGG_TOLERANCE = 0.005
+CGG_SATURATION = (-CGG_TOLERANCE, 0.1)
 CGG_POINTS = {kit.NMOS_LVT: ([0.15], [0.42, 4.0]), kit.PMOS_LVT: ([0.35], [0.42, 1.0])}
 
 
 @pytest.mark.parametrize("corner", [TT, FF], ids=["tt", "ff"])
 @pytest.mark.parametrize("device", list(CGG_POINTS))
-def test_cgg_sum_is_the_terminal_figure_where_the_sizing_reads_it(tmp_path, corner, device):
+def test_cgg_sum_against_the_terminal_figure(tmp_path, corner, device):
     lengths_um, widths_um = CGG_POINTS[device]
     table = load(tables.build(device, corner, tmp_path, lengths_um, widths_um, (0.0, 1.2, 0.6),
-                              (sizing.SWITCH_VDS, sizing.SWITCH_VDS, 0.05)))
-    points = [(length, width, vgs, sizing.SWITCH_VDS) for length in lengths_um for width in widths_um
-              for vgs in (0.0, 0.6, 1.2)]
+                              (sizing.SWITCH_VDS, 1.2, 1.2 - sizing.SWITCH_VDS)))
+    points = [(length, width, vgs, vds) for length in lengths_um for width in widths_um
+              for vgs in (0.0, 0.6, 1.2) for vds in (sizing.SWITCH_VDS, 1.2)]
     direct = tables.operating_points(device, corner, points, tmp_path)
     for point, measured in zip(points, direct):
-        tables.compare(f"CGG at {point}", table.value("CGG", *point), measured["CGG"], CGG_TOLERANCE)
+        if point[3] == sizing.SWITCH_VDS:
+            tables.compare(f"CGG at {point}", table.value("CGG", *point), measured["CGG"], CGG_TOLERANCE)
+        else:
+            error = table.value("CGG", *point) / measured["CGG"] - 1
+            assert CGG_SATURATION[0] <= error < CGG_SATURATION[1], (point, error)
 
 
 def fake_table(tmp_path, scale=1.0):
