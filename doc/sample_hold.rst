@@ -145,10 +145,19 @@ Sizing
 
 ``python3 -m novum sizes`` prints every size with the figures that set it, and ``python3 -m
 novum views`` writes the schematics, symbols, testbench and layout scripts from them. The
-tables are those of ``make tables`` (gm/ID, ID/W, gds/ID and Cgg/W at W = 5 um, at each
-corner of the limits file at that corner's temperature). The relations are in
-novum/equations.py and the procedure in novum/cells/focv_sample_hold.py and
-novum/cells/focv_bias.py.
+tables are those of ``make tables``. They hold ID, gm and Cgg as seen at the terminals, and
+the model's gds, of every core device over length, finger width (0.42 um to 5 um), VGS and
+VDS, at each corner of the limits file at that corner's temperature. Each table point is
+simulated with the instance line that the netlists hold. Every lookup is made at the
+device's own finger width, and a width that is being solved (the transmission-gate PMOS,
+the pair, the mirror and the second stage) is looked up again at its own fingers until it no
+longer moves. The relations are in novum/equations.py and the procedure in
+novum/cells/focv_sample_hold.py and novum/cells/focv_bias.py.
+
+Between table widths the interpolated ID/W was within 3.6 % of ngspice for nfet_01v8_lvt and
+within 12 % for pfet_01v8_lvt over the five corners (2.1 % and 2.0 % at tt), and gm/ID within
+1.3 %. Between table lengths ID/W was off by up to 45 %, so every length in the sizing is a
+table length. The measurement and its command are described in novum/tables.py.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +186,8 @@ novum/cells/focv_bias.py.
      -
    * - leakage
      - subthreshold current of both switch devices with reverse gate drive, carried down
-       from the table at VGS = 0 with n·UT, for the largest input change over a hold
+       from the table at VGS = 0 with the decade slope between its two lowest VGS points,
+       for the largest input change over a hold
      - ff, 70 °C
    * - Miller capacitor
      - half the hold capacitor
@@ -206,8 +216,15 @@ novum/cells/focv_bias.py.
 
 Known limits of the sizing:
 
-* The tables are taken at W = 5 um. The 1 um bias diode runs about 3 % below the current
-  that the tables give (tests/test_sizing.py compares it with an operating point).
+* The off-current errs high. Against the netlisted switches in ngspice at VGS = −0.3 V, the
+  nfet_01v8_lvt estimate was within 1.3 % at VDS = 50 mV and 13 % to 16 % high at the
+  14.5 mV of a hold, because the table's lowest VDS carries more drain-induced barrier
+  lowering. pfet_01v8_lvt falls faster below VGS = 0 than its slope there, so its estimate
+  was 1.01 to 14.2 times the simulated current, the most at fs (tests/test_widths.py,
+  commit b00e387).
+* Every tail is drawn as one finger (M5 W 2 um, M7 W 5 um), while the bias diode is 1 um
+  wide. With the models binned in width, the tails do not carry 2 and 5 times the diode
+  current, and the sizing takes them as if they did.
 * ngspice drops the temperature coefficients of the res_xhigh_po body, so the simulated bias
   current has no resistor drift with temperature. The sizing takes the pair gm at every
   corner both with and without the coefficients and meets the lower one.

@@ -3,8 +3,9 @@
 Values are interpolated multilinearly in log L, log W, VGS and VDS, W being
 the width of one finger. A quantity that is positive over the cell is
 interpolated in its logarithm, which follows the exponential weak-inversion
-current between VGS steps far better than a straight line. The errors of the
-interpolation between lengths and between widths are given in novum.tables.
+current between VGS steps far better than a straight line. A point outside
+any axis is refused. The errors of the interpolation between lengths and
+between widths are given in novum.tables.
 """
 
 from __future__ import annotations
