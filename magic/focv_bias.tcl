@@ -3,18 +3,20 @@
 
 # w is the width of one finger
 set values {
-    R1 {w 0.35 l 28.88}
-    R2 {w 0.35 l 28.88}
-    R3 {w 0.35 l 28.88}
-    R4 {w 0.35 l 28.88}
-    R5 {w 0.35 l 28.88}
-    R6 {w 0.35 l 28.88}
-    R7 {w 0.35 l 28.88}
-    R8 {w 0.35 l 28.88}
-    R9 {w 0.35 l 28.88}
-    R10 {w 0.35 l 28.88}
-    R11 {w 0.35 l 28.88}
-    R12 {w 0.35 l 28.88}
+    R1 {w 0.35 l 28.58}
+    R2 {w 0.35 l 28.58}
+    R3 {w 0.35 l 28.58}
+    R4 {w 0.35 l 28.58}
+    R5 {w 0.35 l 28.58}
+    R6 {w 0.35 l 28.58}
+    R7 {w 0.35 l 28.58}
+    R8 {w 0.35 l 28.58}
+    R9 {w 0.35 l 28.58}
+    R10 {w 0.35 l 28.58}
+    R11 {w 0.35 l 28.58}
+    R12 {w 0.35 l 28.58}
+    R13 {w 0.35 l 28.58}
+    R14 {w 0.35 l 28.58}
     MD {w 1 l 4 nf 1}
 }
 
@@ -44,7 +46,11 @@ novum::device R10 res top {r0 r9 r1 r10 sub VSS}
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R11 {*}[dict get $values R11] {*}[novum::style res top]
 novum::device R11 res top {r0 r10 r1 r11 sub VSS}
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R12 {*}[dict get $values R12] {*}[novum::style res top]
-novum::device R12 res top {r0 r11 r1 NBIAS sub VSS}
+novum::device R12 res top {r0 r11 r1 r12 sub VSS}
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R13 {*}[dict get $values R13] {*}[novum::style res top]
+novum::device R13 res top {r0 r12 r1 r13 sub VSS}
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R14 {*}[dict get $values R14] {*}[novum::style res top]
+novum::device R14 res top {r0 r13 r1 NBIAS sub VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MD {*}[dict get $values MD] {*}[novum::style nmos bottom]
 novum::device MD nmos bottom {d NBIAS g NBIAS s VSS b VSS}
 

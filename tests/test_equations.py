@@ -38,7 +38,7 @@ def test_tracking_gm_gives_the_loop_time_constant(tmp_path):
     # 0.5 pF over 0.1 us needs 5 uS, and 10 % to 90 % of the step takes tau ln 9 = 219.7 ns
     miller, loop_time = 0.5e-12, 0.1e-6
     gm = eq.tracking_gm(miller, loop_time)
-    assert gm == pytest.approx(5e-6, abs=0)
+    assert gm == pytest.approx(5e-6, rel=1e-9, abs=0)
     deck = "\n".join([
         "* unity-feedback transconductor into a Miller capacitor",
         "vin in 0 pwl(0 0 100n 0 100.001n 0.1)",
@@ -60,7 +60,7 @@ def test_hold_capacitor_takes_the_largest_need(injection, kick, leakage, limitin
     value, name = eq.hold_capacitor(injection, kick, leakage, 3.3e-6, 0.7e-3, 0.5e-3, 0.1e-3)
     needs = {"injection": injection / 0.7e-3, "kick": kick / 0.5e-3, "droop": leakage * 3.3e-6 / 0.1e-3}
     assert name == limiting
-    assert value == pytest.approx(needs[limiting], abs=0)
+    assert value == pytest.approx(needs[limiting], rel=1e-9, abs=0)
 
 
 def test_hold_capacitor_meets_each_allocation_just():
@@ -80,14 +80,14 @@ def test_hold_capacitor_refuses_bad_input(arguments):
 
 
 def test_switch_charge_and_width():
-    assert eq.switch_charge(2e-15, 0.5e-15, 1.2) == pytest.approx(1.6e-15, abs=0)
+    assert eq.switch_charge(2e-15, 0.5e-15, 1.2) == pytest.approx(1.6e-15, rel=1e-9, abs=0)
     assert eq.on_width(100e3, 10e-6) == pytest.approx(1.0)
     with pytest.raises(ValueError):
         eq.on_width(0, 10e-6)
 
 
 def test_droop():
-    assert eq.droop(1e-12, 3.3e-6, 1e-12) == pytest.approx(3.3e-6, abs=0)
+    assert eq.droop(1e-12, 3.3e-6, 1e-12) == pytest.approx(3.3e-6, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         eq.droop(1e-12, 3.3e-6, 0)
 
@@ -100,7 +100,7 @@ def test_second_stage_width_runs_its_current_at_the_mirror_density():
 
 
 def test_phase_margin_gm():
-    assert eq.phase_margin_gm(4e-6, 1e-12, 0.5e-12) == pytest.approx(2.2 * 8e-6, abs=0)
+    assert eq.phase_margin_gm(4e-6, 1e-12, 0.5e-12) == pytest.approx(2.2 * 8e-6, rel=1e-9, abs=0)
 
 
 def test_bias_resistance():

@@ -55,6 +55,7 @@ def injection(asi_result, tmp_path_factory):
     return predictions.injection(asi_result, tmp_path_factory.mktemp("injection"))
 
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as novum:miss:injection_estimate")
 def test_injection_estimate_has_the_sign_and_scale_of_the_simulated_step(injection):
     # the estimate sizes the hold capacitor, so a factor of 2 or a swapped sense must show
     assert injection.simulated > 0

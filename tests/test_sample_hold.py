@@ -32,7 +32,8 @@ def operating_points(design, corner, inputs, folder):
                     f"let pair_gm_{index} = {pair}[gm]",
                     f"let tail_vds_{index} = v(xb.src)",
                     f"let pair_vds_{index} = v(xb.n1) - v(xb.src)",
-                    f"print pair_gm_{index} tail_vds_{index} pair_vds_{index}"]
+                    f"let offset_{index} = v(OUT) - v(VIN)",
+                    f"print pair_gm_{index} tail_vds_{index} pair_vds_{index} offset_{index}"]
     deck = "\n".join([
         f"* focv_buffer operating points at {corner.name}",
         *models(corner),
@@ -45,7 +46,7 @@ def operating_points(design, corner, inputs, folder):
                                "EN": "VDD", "VSS": "0"}).spice(),
         ".control", *control, "quit 0", ".endc", ".end", ""])
     output = kit.ngspice(deck, folder, f"buffer_{corner.name}")
-    return [{name: spice.printed(output, f"{name}_{index}") for name in ("pair_gm", "tail_vds", "pair_vds")}
+    return [{name: spice.printed(output, f"{name}_{index}") for name in ("pair_gm", "tail_vds", "pair_vds", "offset")}
             for index in range(len(inputs))]
 
 
@@ -100,11 +101,17 @@ def test_comparator_kick_stays_inside_its_allocation(asi_result, tmp_path):
 
 @pytest.mark.slow
 def test_pair_gm_against_an_operating_point(asi_result, tmp_path):
-    # ngspice drops the resistor's temperature coefficients, so the figure without them is compared.
-    # The W 2 tail runs about 12 % more than twice the W 1 diode (narrow-width effect) and the
-    # diode about 3 % less than the tables give, which leaves the simulated gm about 9 % high.
+    # ngspice drops the resistor's temperature coefficients, so the figure without them is compared
     [point] = operating_points(asi_result, CORNERS["tt"], [0.8], tmp_path)
-    assert point["pair_gm"] * 1e6 == pytest.approx(asi_result.figures[SH]["pair_gm_us"]["tt (no tc)"], rel=0.1)
+    assert point["pair_gm"] * 1e6 == pytest.approx(asi_result.figures[SH]["pair_gm_us"]["tt (no tc)"], rel=0.05)
+
+
+@pytest.mark.slow
+def test_second_stage_leaves_no_systematic_offset(asi_result, tmp_path):
+    # the second stage is sized for zero systematic offset at tt with the input at 0.8 V;
+    # what is left is the loop gain's error, 0.8 V over a gain of some thousands
+    [point] = operating_points(asi_result, CORNERS["tt"], [0.8], tmp_path)
+    assert abs(point["offset"]) < 0.3e-3
 
 
 @pytest.mark.slow
@@ -120,9 +127,9 @@ def test_tail_and_pair_keep_their_headroom(asi_result, tmp_path, name):
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="listed in signoff/pending as novum:miss:tail_headroom_body_effect: "
                                        "the tables are at VSB = 0, so the pair's VGS in the figure leaves "
-                                       "out about 45 mV of body effect")
+                                       "out 30 mV to 45 mV of body effect")
 def test_tail_headroom_figure_against_an_operating_point(asi_result, tmp_path):
-    # 20 mV covers the table interpolation and the tail current, which runs about 9 % high
+    # 20 mV covers the table interpolation
     [point] = operating_points(asi_result, CORNERS["tt"], [focv_sample_hold.SAMPLE_LOW], tmp_path)
     assert point["tail_vds"] == pytest.approx(asi_result.figures[SH]["tail_vds"]["tt"], abs=0.02)
 

@@ -16,13 +16,6 @@ def asi(asi_result):
     return asi_result
 
 
-def test_second_stage_ratio_follows_the_currents(asi):
-    s = asi.sizes[SH]
-    # zero systematic offset: (W/L)6 / (W/L)3 = 2 I7 / I5, near the plain ratio
-    plain = 2 * (s.sink.w / s.sink.l) / (s.tail.w / s.tail.l)
-    assert (s.second.w / s.second.l) / (s.mirror.w / s.mirror.l) == pytest.approx(plain, rel=0.1)
-
-
 def test_bias_current_against_ngspice(asi, tmp_path):
     """The reference current of the sized focv_bias against an operating point at tt.
 

@@ -32,7 +32,7 @@ def diode_current(devices: Devices, resistance: float, supply: float) -> float:
     low, high = 1e-10, supply / resistance
     for _ in range(40):
         current = math.sqrt(low * high)
-        vgs = devices.vgs(kit.NMOS, current / DIODE_W, BIAS_L)
+        vgs = devices.vgs(kit.NMOS, current / DIODE_W, BIAS_L, DIODE_W)
         if (supply - vgs) / resistance > current:
             low = current
         else:
@@ -50,6 +50,21 @@ def reference_current(devices: Devices, resistance: float, coefficients: bool = 
     scale = (kit.resistance(RESISTOR_W, 20.0, c.res, c.temp, coefficients)
              / kit.resistance(RESISTOR_W, 20.0, "nom", 27.0, False))
     return diode_current(devices, resistance * scale, c.vdd)
+
+
+def copy_current(devices: Devices, resistance: float, copy: MOS, vds: float,
+                 coefficients: bool = False) -> float:
+    """Current of a tail that copies the diode, at its own finger width and drain voltage.
+
+    The copy sits at the diode's VGS; its current comes from the table at
+    its finger width, so the narrow-width effect between the W 1 diode and a
+    wider copy is kept.
+    """
+    if copy.l != BIAS_L:
+        raise SizingError(f"{NAME}: a copy of L {copy.l} of a diode of L {BIAS_L}")
+    reference = reference_current(devices, resistance, coefficients)
+    vgs = devices.vgs(kit.NMOS, reference / DIODE_W, BIAS_L, DIODE_W)
+    return devices[kit.NMOS].value("ID/W", BIAS_L, copy.w / copy.nf, vgs, vds) * copy.w
 
 
 def size(design: Design) -> None:
