@@ -250,18 +250,20 @@ The row sample_error is judged by ``signoff run signoff/focv_asi.toml`` on the e
 focv_sample_hold and focv_bias at the five corners of the limits file. The testbench
 (xschem/tb_sample.sch) drives VIN with a 10 kHz sine from 730 mV to 870 mV and prints
 error_mv for each hold of the second input period: VSAH at the end of the hold minus VIN at
-the falling clock edge before it. The results of the runs named in :doc:`ci` are kept there.
+the falling clock edge before it. Both cells are extracted with wire resistance
+(parasitics = "rc").
 
-In the sign-off run of :doc:`ci` (commit f8a3cea), sample_error was met at every corner on
-the extracted cells: 50 values from −1.19 mV (ss) to 0.60 mV.
+The figures of the last sign-off run are in :doc:`signoff_results`, generated from the table
+that ``signoff run`` leaves. In that run (commit 17c1e8a) sample_error was met at every
+corner on the RC-extracted cells, with 50 values from −1.118 mV (ss) to 0.839 mV.
 
 Fault
 -----
 
 The fault hold_cap_tenth (tests/faults/hold_cap_tenth.patch) draws the hold capacitor at a
 tenth of its sized value, and signoff rebuilds the schematic, netlist and layout in a copy
-of the project and runs sample_error alone. It is not caught. In the same run its worst
-value was 4.54 mV at ff, inside the 5 mV limit. The capacitor is set by the kick allocation,
+of the project and runs sample_error alone. It is not caught. In the run of commit 17c1e8a
+its worst value was 4.69 mV at ff, inside the 5 mV limit. The capacitor is set by the kick allocation,
 and the injection at the full value is about 0.4 mV (the fault's figure times a tenth of the
 capacitance and the wiring of VSAH), well inside its 0.7 mV allocation, so a tenth of the
 capacitor multiplies an error that is already small. The fault stays in signoff/pending.
