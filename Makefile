@@ -5,7 +5,7 @@ LIMITS := signoff/focv_asi.limits.toml
 CELLS := $(shell $(PYTHON) -m novum cells)
 BENCHES := $(shell $(PYTHON) -m novum benches)
 
-.PHONY: all views netlists gds test signoff results clean commit-views
+.PHONY: all views netlists gds test predictions signoff results clean commit-views
 
 all: netlists gds spot-check
 
@@ -31,6 +31,10 @@ gds: $(patsubst %,build/gds/%.gds,$(CELLS))
 test: tables
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet -e ".[test]"
 	$(PYTHON) -m pytest -q
+
+# fails while any figure is off by more than 20 % or cannot be simulated
+predictions: tables
+	$(PYTHON) -m novum predictions --pv $(PV) --limits $(LIMITS) --tables $(TABLE_DIR)
 
 signoff: all
 	signoff run signoff/focv_asi.toml

@@ -61,6 +61,9 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--limits", type=Path, required=True, help="limits file with the corners")
         command.add_argument("--tables", type=Path, default=Path("build/tables"))
         command.add_argument("--out", type=Path, default=Path("build") / name)
+        if name == "predictions":
+            command.add_argument("--figures", nargs="+", choices=predictions.FIGURES,
+                                 help="figures to compare (default: all)")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -76,8 +79,12 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "phases":
             print_phases(design, corners, args.out)
         elif args.command == "predictions":
-            found = [predictions.injection(design, args.out)]
-            print("\n".join(predictions.check(found)))
+            try:
+                lines, passed = predictions.report(*predictions.compare(design, args.out, args.figures))
+            except predictions.PredictionError as error:
+                lines, passed = [f"predictions: FAIL ({error})"], False
+            print("\n".join(lines))
+            return 0 if passed else 1
         else:
             json.dump(report(design), sys.stdout, indent=1)
             print()

@@ -3,21 +3,52 @@
 from __future__ import annotations
 
 import math
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from novum import benches
+from novum import benches, xschem
 from novum.cells import focv_bias, focv_sample_hold
+from novum.cells.focv_sample_hold import MIRROR_L, PAIR_GM_ID, PAIR_L
+from novum.circuit import MOS
 from novum.config import Corner
 from novum.kits import kit
-from novum.sizing import Design
-from novum.spice import SpiceError, measured
+from novum.netlist import NetlistError, netlist
+from novum.sizing import Design, Devices, SizingError, finger_width
+from novum.spice import SpiceError, measured, printed
 
 TOLERANCE = 0.2
+ROOT = Path(__file__).resolve().parents[1]
 
-# the injection step is taken at tt with a DC input in the middle of the sample range
-INJECTION_CORNER = "tt"
-INJECTION_LEVEL = 0.8
+# operating points, settling and injection at tt with VIN in the middle of the sample range
+TYPICAL = "tt"
+LEVEL = (focv_sample_hold.SAMPLE_LOW + focv_sample_hold.SAMPLE_HIGH) / 2
+INJECTION_CORNER = TYPICAL
+INJECTION_LEVEL = LEVEL
+
+# settling of the sample phase after VIN has stepped up during the hold before it
+SETTLE_STEP = 0.05
+SETTLE_BAND = 0.5e-3
+
+# droop over a stretched hold, the far side of the gate stepped away by the sizing's own distance
+DROOP_CORNER = "ff"
+DROOP_HOLD = 1e-3
+DROOP_STEPS = 200
+
+# the pair is predicted at the point it was sized for, the other devices at their drawn widths
+BIASED = {
+    "MD": ("xbias.xmd", kit.NMOS),
+    "M1": ("xsh.xxb.xm1", kit.NMOS_LVT),
+    "M2": ("xsh.xxb.xm2", kit.NMOS_LVT),
+    "M3": ("xsh.xxb.xm3", kit.PMOS_LVT),
+    "M4": ("xsh.xxb.xm4", kit.PMOS_LVT),
+    "M5": ("xsh.xxb.xm5", kit.NMOS),
+    "M6": ("xsh.xxb.xm6", kit.PMOS_LVT),
+    "M7": ("xsh.xxb.xm7", kit.NMOS),
+}
+INPUTS = ("M1", "M2")
+
+FIGURES = ("gm", "cgg", "settling", "droop", "divider", "injection")
 
 
 class PredictionError(ValueError):
@@ -32,31 +63,322 @@ class Prediction:
     simulated: float
 
     @property
-    def error(self) -> float:
-        """Predicted over simulated, less one; signs must agree."""
+    def ratio(self) -> float:
+        """Predicted over simulated; both must be finite and of one sign."""
         if not (math.isfinite(self.predicted) and math.isfinite(self.simulated)) or self.simulated == 0:
             raise PredictionError(f"{self.name}: no valid values (predicted {self.predicted}, "
                                   f"simulated {self.simulated})")
-        return self.predicted / self.simulated - 1
+        return self.predicted / self.simulated
+
+    @property
+    def error(self) -> float:
+        return self.ratio - 1
+
+    def line(self, tolerance: float = TOLERANCE) -> str:
+        status = "pass" if abs(self.error) <= tolerance else "FAIL"
+        return (f"{self.name}: predicted {self.predicted:.4g} {self.unit}, simulated {self.simulated:.4g} "
+                f"{self.unit}, ratio {self.ratio:.3f} {status}")
+
+
+def worst(predictions: list[Prediction]) -> Prediction:
+    """The prediction furthest from its simulation."""
+    if not predictions:
+        raise PredictionError("no predictions to compare")
+    return max(predictions, key=lambda item: abs(item.error))
 
 
 def check(predictions: list[Prediction], tolerance: float = TOLERANCE) -> list[str]:
     """A line for each prediction; raises if any lies more than tolerance from its simulation."""
     if not predictions:
         raise PredictionError("no predictions to compare")
-    lines, misses = [], []
-    for item in predictions:
-        error = item.error
-        status = "pass" if abs(error) <= tolerance else "FAIL"
-        line = (f"{item.name}: predicted {item.predicted:.4g} {item.unit}, simulated {item.simulated:.4g} "
-                f"{item.unit}, error {error:+.1%} {status}")
-        lines.append(line)
-        if status == "FAIL":
-            misses.append(line)
+    lines = [item.line(tolerance) for item in predictions]
+    misses = [line for line in lines if line.endswith("FAIL")]
     if misses:
         raise PredictionError(f"{len(misses)} of {len(predictions)} predictions miss by more than "
                               f"{tolerance:.0%}: " + "; ".join(misses))
     return lines
+
+
+def corner_tables(design: Design, name: str) -> Devices:
+    found = next((d for d in design.corners if d.corner.name == name), None)
+    if found is None:
+        raise PredictionError(f"no corner {name} in the design")
+    return found
+
+
+def run(deck: str, folder: Path, stem: str, names: list[str]) -> dict[str, float]:
+    """Printed or measured values of a deck; every one must be there and finite."""
+    try:
+        output = kit.ngspice(deck, folder, stem)
+        values = measured(output, names)
+        for name in names:
+            if name not in values:
+                values[name] = printed(output, name)
+    except (SpiceError, ValueError) as error:
+        raise PredictionError(f"{stem}: {error}") from error
+    for name in names:
+        if values[name] is None or not math.isfinite(values[name]):
+            raise PredictionError(f"{stem}: no value for {name}")
+    return values
+
+
+# netlists
+
+def netlists(design: Design, folder: Path) -> list[str]:
+    """xschem netlists of focv_bias and focv_sample_hold, drawn from the design's sizes."""
+    schematics = Path(folder) / "xschem"
+    schematics.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(ROOT / "xschem" / "xschemrc", schematics / "xschemrc")
+    texts = []
+    for module in (focv_bias, focv_sample_hold):
+        xschem.write_hierarchy(module.build(design), schematics)
+        try:
+            texts.append(netlist(schematics / f"{module.NAME}.sch", Path(folder) / "netlist").read_text())
+        except NetlistError as error:
+            raise PredictionError(str(error)) from error
+    return texts
+
+
+def deck_head(title: str, where: Corner, cells: list[str], level: str) -> list[str]:
+    """Models, the two cells and their supplies; the clock and the stop time are the caller's."""
+    return [f"* {title} at {where.name}, {where.temp:g} C, VDD = {where.vdd:g} V",
+            *kit.model_lines(where.process, where.res, where.cap),
+            f".temp {where.temp:g}",
+            *cells,
+            "xbias VDD NBIAS 0 focv_bias",
+            "xsh VDD CLK PD_EN VIN NBIAS VSAH 0 focv_sample_hold",
+            f"vdd VDD 0 {where.vdd:g}",
+            f"vpd PD_EN 0 {where.vdd:g}",
+            f"vin VIN 0 {level}"]
+
+
+def clock(vdd: float, high: float, period: float) -> str:
+    return f"vclk CLK 0 PULSE(0 {vdd:g} 0 {benches.EDGE:g} {benches.EDGE:g} {high - benches.EDGE:g} {period:g})"
+
+
+# operating point
+
+@dataclass
+class Bias:
+    """A device's predicted operating point: drain current, |VGS| and |VDS|."""
+
+    device: str
+    size: MOS
+    current: float
+    vgs: float
+    vds: float
+
+
+def biases(design: Design, devices: Devices, level: float) -> dict[str, Bias]:
+    """Predicted operating point of every biased transistor in the sample phase, VIN at level."""
+    sizes = design.sizes[focv_sample_hold.NAME]
+    resistance = design.bias_resistance
+    vdd = devices.corner.vdd
+    reference = focv_bias.reference_current(devices, resistance)
+    diode = focv_bias.DIODE_W
+    vgs = devices.vgs(kit.NMOS, reference / diode, focv_bias.BIAS_L, diode)
+
+    current, vgs_pair = focv_sample_hold.pair_bias(devices, resistance, sizes.pair, level)
+    source = level - vgs_pair
+    vsg = devices.vgs(kit.PMOS_LVT, current / sizes.mirror.w, MIRROR_L, finger_width(sizes.mirror))
+    second = focv_bias.copy_current(devices, resistance, sizes.sink, level)
+    pair = Bias(kit.NMOS_LVT, sizes.pair, current, vgs_pair, vdd - vsg - source)
+    return {
+        "MD": Bias(kit.NMOS, design.sizes[focv_bias.NAME].diode, reference, vgs, vgs),
+        "M1": pair,
+        "M2": pair,
+        "M3": Bias(kit.PMOS_LVT, sizes.mirror, current, vsg, vsg),
+        "M4": Bias(kit.PMOS_LVT, sizes.mirror, current, vsg, vsg),
+        "M5": Bias(kit.NMOS, sizes.tail, 2 * current, vgs, source),
+        "M6": Bias(kit.PMOS_LVT, sizes.second, second, vsg, vdd - level),
+        "M7": Bias(kit.NMOS, sizes.sink, second, vgs, level),
+    }
+
+
+def design_point(devices: Devices, bias: Bias) -> tuple[float, float]:
+    """VGS and ID/W of the pair at the gm/ID it was sized for."""
+    table = devices[bias.device]
+    try:
+        return table.sizing(PAIR_GM_ID, bias.size.l, finger_width(bias.size), bias.vds)
+    except ValueError as error:
+        raise PredictionError(f"pair design point: {error}") from error
+
+
+def predicted_gm(devices: Devices, name: str, bias: Bias) -> float:
+    if name in INPUTS:
+        return PAIR_GM_ID * bias.current
+    table = devices[bias.device]
+    return table.value("GM/ID", bias.size.l, finger_width(bias.size), bias.vgs, bias.vds) * bias.current
+
+
+def predicted_cgg(devices: Devices, bias: Bias) -> float:
+    """Gate capacitance of an input device at its design point.
+
+    The width is the pair current over the ID/W of the design point, not the
+    drawn width, so an error in the width equation shows here.
+    """
+    vgs, density = design_point(devices, bias)
+    table = devices[bias.device]
+    return table.value("CGG/W", bias.size.l, finger_width(bias.size), vgs, bias.vds) * bias.current / density
+
+
+def operating_deck(cells: list[str], where: Corner, level: float) -> str:
+    """CLK held high, so that the buffer drives VSAH in unity feedback."""
+    lines = [*deck_head("operating point of focv_bias and focv_sample_hold in the sample phase", where,
+                        cells, f"{level:g}"),
+             f"vclk CLK 0 {where.vdd:g}",
+             ".control", "set num_threads=1", "op"]
+    for name, (instance, device) in BIASED.items():
+        probe = kit.device_probe(instance, device)
+        label = name.lower()
+        lines += [f"let {label}_gm = {probe}[gm]",
+                  f"let {label}_cgg = {probe}[cgg] + {probe}[cgso] + {probe}[cgdo] + {probe}[cgbo]",
+                  f"print {label}_gm {label}_cgg"]
+    lines += ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point(design: Design, cells: list[str], folder: Path) -> list[Prediction]:
+    """gm of every biased transistor and Cgg of every input device at tt, VIN in the middle."""
+    devices = corner_tables(design, TYPICAL)
+    try:
+        predicted = biases(design, devices, LEVEL)
+    except SizingError as error:
+        raise PredictionError(f"bias prediction: {error}") from error
+    names = [f"{name.lower()}_{quantity}" for name in BIASED for quantity in ("gm", "cgg")]
+    values = run(operating_deck(cells, devices.corner, LEVEL), Path(folder), f"op_{TYPICAL}", names)
+    found = []
+    for name, (instance, _) in BIASED.items():
+        found.append(Prediction(f"gm of {instance}", "uS", predicted_gm(devices, name, predicted[name]) * 1e6,
+                                values[f"{name.lower()}_gm"] * 1e6))
+    for name in INPUTS:
+        instance = BIASED[name][0]
+        found.append(Prediction(f"Cgg of {instance}", "fF", predicted_cgg(devices, predicted[name]) * 1e15,
+                                values[f"{name.lower()}_cgg"] * 1e15))
+    return found
+
+
+# settling
+
+def settling_deck(cells: list[str], where: Corner, level: float) -> str:
+    """VIN steps up in the middle of the first hold; VSAH settles in the second sample."""
+    start = benches.PERIOD + benches.EDGE / 2
+    end = benches.PERIOD + benches.SAMPLE_TIME - benches.EDGE
+    step_at = benches.SAMPLE_TIME + benches.HOLD_TIME / 2
+    vin = f"PWL(0 {level:g} {step_at:g} {level:g} {step_at + benches.EDGE:g} {level + SETTLE_STEP:g})"
+    return "\n".join([
+        *deck_head("settling of focv_sample_hold from a held value", where, cells, vin),
+        clock(where.vdd, benches.SAMPLE_TIME, benches.PERIOD),
+        f".ic v(VSAH)={level:g}",
+        ".control", "set num_threads=1", "option reltol=1e-5",
+        f"tran 2n {end:g}",
+
+        # settle_ns = last time VSAH is outside the band around its value at the end of the sample
+        f"meas tran vsah_final find v(VSAH) at={end:g}",
+        "let distance = abs(v(VSAH) - vsah_final)",
+        f"meas tran settled when distance={SETTLE_BAND:g} fall=last from={start:g} to={end:g}",
+        f"let settle_ns = (settled - {start:g}) * 1e9",
+        "print settle_ns",
+        "quit 0", ".endc", ".end", ""])
+
+
+def settling_time(design: Design, devices: Devices, level: float) -> float:
+    """Time from the CLK rising edge until VSAH stays within the band.
+
+    In the hold before, the buffer output was parked at VIN and the first-stage
+    output n2 pulled to VDD. The first stage first brings n2 down by the second
+    stage's VSG through the Miller capacitor (wake-up); the upward step is
+    then carried by the second-stage PMOS, so it does not slew, and the error
+    falls with the gate and loop time constants in series.
+    """
+    figures = design.figures[focv_sample_hold.NAME]
+    hold = figures["hold_pf"] * 1e-12
+    miller = figures["miller_pf"] * 1e-12
+    bias = biases(design, devices, level)
+    wake = miller * bias["M6"].vgs / bias["M2"].current
+    gate = figures["gate_r_kohm"] * 1e3 * hold
+    loop = miller / (PAIR_GM_ID * bias["M2"].current)
+    return wake + (gate + loop) * math.log(SETTLE_STEP / SETTLE_BAND)
+
+
+def settling(design: Design, cells: list[str], folder: Path) -> Prediction:
+    devices = corner_tables(design, TYPICAL)
+    try:
+        predicted = settling_time(design, devices, LEVEL)
+    except SizingError as error:
+        raise PredictionError(f"settling prediction: {error}") from error
+    values = run(settling_deck(cells, devices.corner, LEVEL), Path(folder), f"settling_{TYPICAL}", ["settle_ns"])
+    return Prediction(f"settling within {SETTLE_BAND * 1e3:g} mV after a {SETTLE_STEP * 1e3:g} mV step at "
+                      f"{TYPICAL}", "ns", predicted * 1e9, values["settle_ns"])
+
+
+# droop
+
+def droop_distance() -> float:
+    """Distance of the far side from the hold node that the sizing's leakage is taken at."""
+    slope = math.pi * focv_sample_hold.SAMPLE_FREQUENCY * (focv_sample_hold.SAMPLE_HIGH - focv_sample_hold.SAMPLE_LOW)
+    return slope * benches.HOLD_TIME
+
+
+def droop_deck(cells: list[str], where: Corner, level: float, distance: float) -> str:
+    """One sample, then a hold of DROOP_HOLD in which VIN steps up by distance."""
+    fall = benches.SAMPLE_TIME
+    step_at = fall + 100e-9
+    start, end = step_at + 100e-9, fall + DROOP_HOLD
+    vin = f"PWL(0 {level:g} {step_at:g} {level:g} {step_at + benches.EDGE:g} {level + distance:g})"
+    return "\n".join([
+        *deck_head("droop of focv_sample_hold over a stretched hold", where, cells, vin),
+        clock(where.vdd, benches.SAMPLE_TIME, benches.SAMPLE_TIME + 2 * DROOP_HOLD),
+        f".ic v(VSAH)={level:g}",
+        ".control", "set num_threads=1", "option reltol=1e-5",
+        f"tran 10n {end:g}",
+
+        # rate_mv_per_ms = VSAH change from after the step to the end of the hold, over that time
+        f"meas tran vsah_start find v(VSAH) at={start:g}",
+        f"meas tran vsah_end find v(VSAH) at={end:g}",
+        f"let rate_mv_per_ms = (vsah_end - vsah_start) / {end - start:g}",
+        "print rate_mv_per_ms",
+        "quit 0", ".endc", ".end", ""])
+
+
+def droop_rate(design: Design, devices: Devices, level: float, distance: float, duration: float) -> float:
+    """Average rate in V/s at which the gate's off-current pulls the hold node towards its far side.
+
+    The distance shrinks as the node moves, so the sizing's leakage is
+    integrated over the hold.
+    """
+    sizes = design.sizes[focv_sample_hold.NAME]
+    hold = design.figures[focv_sample_hold.NAME]["hold_pf"] * 1e-12
+    moved = 0.0
+    step = duration / DROOP_STEPS
+    for _ in range(DROOP_STEPS):
+        gap = distance - moved
+        if gap <= 0:
+            break
+        current = focv_sample_hold.leakage(devices, sizes.gate_p, sizes.gate_n, level + moved, gap)
+        moved = min(distance, moved + current * step / hold)
+    return moved / duration
+
+
+def droop(design: Design, cells: list[str], folder: Path) -> Prediction:
+    devices = corner_tables(design, DROOP_CORNER)
+    distance = droop_distance()
+    start = 200e-9
+    try:
+        predicted = droop_rate(design, devices, LEVEL, distance, DROOP_HOLD - start)
+    except SizingError as error:
+        raise PredictionError(f"droop prediction: {error}") from error
+    values = run(droop_deck(cells, devices.corner, LEVEL, distance), Path(folder), f"droop_{DROOP_CORNER}",
+                 ["rate_mv_per_ms"])
+    return Prediction(f"droop rate over {DROOP_HOLD * 1e3:g} ms at {DROOP_CORNER}, far side "
+                      f"{distance * 1e3:.1f} mV above", "mV/ms", predicted, values["rate_mv_per_ms"])
+
+
+# divider current
+
+def divider(design: Design, cells: list[str], folder: Path) -> Prediction:
+    """Placeholder for the focv_divider comparison, which needs divider_current() and the cell."""
+    raise PredictionError("divider current: focv_divider is not built yet, so the divider row is not wired")
 
 
 # injection
@@ -107,12 +429,69 @@ def injection_step(design: Design, where: Corner, level: float, folder: Path) ->
 
 def injection(design: Design, folder: Path) -> Prediction:
     """The sizing's injection charge over the hold capacitance, against the simulated step."""
-    devices = next((d for d in design.corners if d.corner.name == INJECTION_CORNER), None)
-    if devices is None:
-        raise PredictionError(f"no corner {INJECTION_CORNER} for the injection step")
+    devices = corner_tables(design, INJECTION_CORNER)
     sizes = design.sizes[focv_sample_hold.NAME]
     hold = design.figures[focv_sample_hold.NAME]["hold_pf"] * 1e-12
     charge = focv_sample_hold.switch_injection(devices, sizes.gate_p, sizes.gate_n, INJECTION_LEVEL)
     simulated = injection_step(design, devices.corner, INJECTION_LEVEL, Path(folder))
     return Prediction(f"injection step at {INJECTION_CORNER}, VIN {INJECTION_LEVEL:g} V", "mV",
                       charge / hold * 1e3, simulated)
+
+
+# comparison
+
+def compare(design: Design, folder: Path, figures: list[str] | None = None) -> tuple[list[Prediction], list[str]]:
+    """Every asked figure, predicted and simulated, and a line for each one that could not be had."""
+    figures = list(FIGURES if figures is None else figures)
+    unknown = [name for name in figures if name not in FIGURES]
+    if unknown or not figures:
+        raise PredictionError(f"unknown figures {unknown}, expected some of {list(FIGURES)}")
+    folder = Path(folder)
+    found: list[Prediction] = []
+    problems: list[str] = []
+    cells: list[str] = []
+    if set(figures) - {"injection", "divider"}:
+        cells = netlists(design, folder)
+    points = None
+    for name in figures:
+        try:
+            if name in ("gm", "cgg"):
+                if points is None:
+                    points = operating_point(design, cells, folder)
+                prefix = "gm of" if name == "gm" else "Cgg of"
+                found += [item for item in points if item.name.startswith(prefix)]
+            elif name == "settling":
+                found.append(settling(design, cells, folder))
+            elif name == "droop":
+                found.append(droop(design, cells, folder))
+            elif name == "divider":
+                found.append(divider(design, cells, folder))
+            else:
+                found.append(injection(design, folder))
+        except PredictionError as error:
+            problems.append(f"{name}: no figure: {error}")
+    return found, problems
+
+
+def report(found: list[Prediction], problems: list[str], tolerance: float = TOLERANCE) -> tuple[list[str], bool]:
+    """Lines to print, the last of which says pass or FAIL, and whether the comparison passed."""
+    lines, valid, problems = [], [], list(problems)
+    for item in found:
+        try:
+            lines.append(item.line(tolerance))
+            valid.append(item)
+        except PredictionError as error:
+            problems.append(str(error))
+    lines += problems
+    misses = [item for item in valid if abs(item.error) > tolerance]
+    if not found and not problems:
+        problems = ["no predictions to compare"]
+        lines += problems
+    if misses or problems:
+        summary = f"{len(misses)} of {len(valid)} figures off by more than {tolerance:.0%}"
+        if problems:
+            summary += f", {len(problems)} without a figure"
+        if misses:
+            summary += f", worst {worst(misses).name}"
+        return lines + [f"predictions: FAIL ({summary})"], False
+    return lines + [f"predictions: pass ({len(valid)} figures within {tolerance:.0%})"], True
