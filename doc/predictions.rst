@@ -1,0 +1,156 @@
+Prediction comparison
+=====================
+
+The sizing of the asi configuration is compared with ngspice on the xschem netlists of
+focv_bias and focv_sample_hold, drawn from the same sizes. Each figure must agree within
+20 %, taken as predicted over simulated between 0.8 and 1.2. The comparison is run with
+
+::
+
+    make predictions
+    python3 -m novum predictions --pv pv/asi.toml --limits signoff/focv_asi.limits.toml --figures gm cgg
+
+and prints one line a figure with the predicted and simulated values and their ratio. The
+last line reads ``predictions: pass`` or ``predictions: FAIL`` with the count of misses and
+the worst figure. The exit status is 1 on a figure off by more than 20 %, and on a
+simulation that cannot be run or whose output is missing or cannot be read. Without
+``--figures`` every figure is compared.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - prediction
+     - simulation
+   * - gm
+     - gm/ID from the tables at the predicted bias point, times ID, for the bias diode MD
+       and M1 to M7 of focv_buffer
+     - operating point at tt, 27 °C, with CLK held high and VIN at 0.8 V
+   * - cgg
+     - Cgg/W from the tables at the pair's design point, times the pair current over the
+       ID/W of that point, for the input pair M1 and M2
+     - the same operating point, cgg with the cgso, cgdo and cgbo overlap terms
+   * - settling
+     - wake-up of the first stage plus ln(100) times the gate and loop time constants
+     - time from the CLK rising edge until VSAH stays within 0.5 mV of its value at the end
+       of the sample, after VIN has stepped up by 50 mV in the middle of the hold before
+   * - droop
+     - the sizing's off-current of the transmission gate over the hold capacitance,
+       integrated over the hold as the hold node approaches the far side
+     - VSAH slope over a hold stretched to 1 ms at ff, 70 °C, VIN stepped up by 14.5 mV
+       100 ns after the gate opens
+   * - divider
+     - Voc over the divider resistance
+     - not wired, because focv_divider is not built yet
+   * - injection
+     - half the channel charge plus the overlap over the whole gate swing, over the hold
+       capacitance
+     - VSAH step across the falling CLK edge at tt with VIN at 0.8 V
+
+The pair is predicted at the point for which it was sized (gm/ID of 20 at the current
+that the tail copies), and its drawn width does not enter the prediction. Every other
+device is sized for a current or a headroom and is predicted at its drawn width. A pair
+width that the sizing gets wrong therefore shows as a Cgg error, while its gm moves by
+only a few per cent in weak inversion.
+
+The settling state follows the hold phase, in which the park switch holds the buffer
+output at VIN and M8 holds the first-stage output at VDD. The wake-up term is the time
+for the pair current to bring that node down by the VSG of M6 through the Miller
+capacitor. The step is upward, so the charge for the hold capacitor comes from M6 and
+slewing is not modelled. The delay of the phase drivers is left out.
+
+The droop is taken with the far side of the transmission gate 14.5 mV from the hold node,
+which is the input slope of the sample testbench times the 3.3 us hold and is the distance
+at which the sizing takes its leakage. The prediction leaves out the junction leakage of
+the diffusions on the hold node.
+
+Results
+-------
+
+The values below come from ``python3 -m novum predictions --pv pv/asi.toml --limits
+signoff/focv_asi.limits.toml`` on commit 0138ea5, which took 207 s on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - simulated
+     - ratio
+     - status
+   * - gm of MD (focv_bias)
+     - 3.462 uS
+     - 3.470 uS
+     - 0.998
+     - pass
+   * - gm of M1 and M2
+     - 4.441 uS
+     - 4.463 uS
+     - 0.995
+     - pass
+   * - gm of M3 and M4
+     - 3.694 uS
+     - 3.685 uS
+     - 1.002
+     - pass
+   * - gm of M5
+     - 7.790 uS
+     - 7.774 uS
+     - 1.002
+     - pass
+   * - gm of M6
+     - 22.87 uS
+     - 22.91 uS
+     - 0.998
+     - pass
+   * - gm of M7
+     - 22.98 uS
+     - 23.04 uS
+     - 0.997
+     - pass
+   * - Cgg of M1 and M2
+     - 37.21 fF
+     - 35.97 fF
+     - 1.034
+     - pass
+   * - settling at tt
+     - 1957 ns
+     - 2152 ns
+     - 0.909
+     - pass
+   * - droop rate at ff, 70 °C
+     - 7.326 mV/ms
+     - −0.3773 mV/ms
+     - −19.4
+     - fail
+   * - injection step at tt
+     - 0.3752 mV
+     - 0.1839 mV
+     - 2.040
+     - fail
+   * - divider current
+     -
+     -
+     -
+     - not wired
+
+The droop and injection misses are listed in signoff/pending and kept in
+tests/test_predictions.py as expected failures. In the droop run the hold node moved
+away from the far side, by 0.38 mV over the hold, so the net current on the node was
+about 0.4 pA out of it against the 7.8 pA into it that the sizing's off-current gives.
+The gate's off-current and the junction leakage of the hold node were not simulated
+apart, so which of the two terms the prediction misses is not known. The hold capacitor
+is set by the kick allocation, and the sizing's leakage figure sets nothing at present.
+
+Planted fault
+-------------
+
+The fault width_from_id (tests/faults/width_from_id.patch) takes the pair's width from
+the drain current of one minimum-width table device instead of from ID/W. With the patch
+applied to a copy of commit 07e0a06, ``--figures gm cgg`` gave a pair Cgg of 31.69 fF
+predicted against 98.62 fF simulated (ratio 0.321), and a pair gm ratio of 0.840, which
+is inside the tolerance. The comparison fails on the two Cgg figures. On the clean copy
+the same command passes.
