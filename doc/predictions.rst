@@ -150,7 +150,7 @@ Planted fault
 
 The fault width_from_id (tests/faults/width_from_id.patch) takes the pair's width from
 the drain current of one minimum-width table device instead of from ID/W. With the patch
-applied to a copy of commit 07e0a06, ``--figures gm cgg`` gave a pair Cgg of 31.69 fF
+applied to a copy of commit 6d3b82c (tables copied in), ``--figures gm cgg`` gave a pair Cgg of 31.69 fF
 predicted against 98.62 fF simulated (ratio 0.321), and a pair gm ratio of 0.840, which
 is inside the tolerance. The comparison fails on the two Cgg figures. On the clean copy
 the same command passes.

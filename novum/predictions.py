@@ -9,7 +9,7 @@ from pathlib import Path
 
 from novum import benches, xschem
 from novum.cells import focv_bias, focv_sample_hold
-from novum.cells.focv_sample_hold import MIRROR_L, PAIR_GM_ID, PAIR_L
+from novum.cells.focv_sample_hold import MIRROR_L, PAIR_GM_ID
 from novum.circuit import MOS
 from novum.config import Corner
 from novum.kits import kit
