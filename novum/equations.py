@@ -111,3 +111,83 @@ def mim_side(capacitance: float, density: float, width_term: float) -> float:
     if not capacitance > 0 or not density > 0:
         raise ValueError(f"capacitance {capacitance}, density {density}")
     return math.sqrt(capacitance / density) - width_term
+
+
+# leakage of a node held by switches
+
+def bandgap(kelvin: float) -> float:
+    """Silicon bandgap in eV as the BSIM4 junction model takes it."""
+    return 1.16 - 7.02e-4 * kelvin ** 2 / (kelvin + 1108.0)
+
+
+def junction_temperature_factor(temp: float, tnom: float, emission: float, exponent: float) -> float:
+    """Ratio of a junction's saturation current at temp to its value at tnom (both in C).
+
+    This is the BSIM4 form with tempmod 0: the bandgap term and the xtis
+    exponent, both over the emission coefficient njs.
+    """
+    if not emission > 0:
+        raise ValueError(f"emission coefficient {emission}")
+    hot, cold = temp + 273.15, tnom + 273.15
+    gap = bandgap(cold) / thermal_voltage(tnom) - bandgap(hot) / thermal_voltage(temp)
+    return math.exp((gap + exponent * math.log(hot / cold)) / emission)
+
+
+def junction_current(saturation: float, reverse: float, emission: float, temp: float) -> float:
+    """Current of a junction held reverse volts off, positive from the cathode to the anode."""
+    if saturation < 0 or reverse < 0:
+        raise ValueError(f"saturation current {saturation} A, reverse bias {reverse} V")
+    return saturation * -math.expm1(-reverse / (emission * thermal_voltage(temp)))
+
+
+def ekv(x: float) -> float:
+    """EKV interpolation of the normalized channel current, ln^2(1 + e^(x/2))."""
+    return math.log1p(math.exp(x / 2)) ** 2 if x < 60 else (x / 2) ** 2
+
+
+def ekv_slope(x: float) -> float:
+    """Derivative of ekv()."""
+    return math.log1p(math.exp(x / 2)) / (1 + math.exp(-x / 2)) if x < 60 else x / 2
+
+
+def pinch_off(gm_id: float, slope: float, vds: float, thermal: float) -> float:
+    """Pinch-off voltage over UT, bulk referenced, of a device with its source on the bulk.
+
+    It is found from gm/ID at one drain voltage; a gm/ID at or above the
+    weak-inversion limit 1/(n UT) gives the deep weak-inversion end of the
+    search.
+    """
+    if min(gm_id, slope, thermal) <= 0 or vds <= 0:
+        raise ValueError(f"gm/ID {gm_id}, n {slope}, VDS {vds} V, UT {thermal} V")
+    target = gm_id * slope * thermal
+    drain = vds / thermal
+
+    def ratio(x):
+        return (ekv_slope(x) - ekv_slope(x - drain)) / (ekv(x) - ekv(x - drain))
+
+    low, high = -40.0, 40.0
+    if target >= ratio(low):
+        return low
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if ratio(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def off_channel(current: float, gm_id: float, slope: float, vds: float, source: float, drain: float,
+                thermal: float) -> float:
+    """Channel current of a device whose gate sits at its bulk, from one point with its source there too.
+
+    current and gm_id are taken with the gate and source on the bulk and the
+    drain vds away. source and drain are the distances of the two sides from
+    the bulk, the source being the nearer, and the result is scaled from the
+    given point along the EKV curve at the same pinch-off voltage.
+    """
+    if current <= 0 or not 0 <= source <= drain:
+        raise ValueError(f"current {current} A, source {source} V, drain {drain} V")
+    x = pinch_off(gm_id, slope, vds, thermal)
+    scale = current / (ekv(x) - ekv(x - vds / thermal))
+    return scale * (ekv(x - source / thermal) - ekv(x - drain / thermal))

@@ -8,13 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from novum import benches, xschem
+from novum import equations as eq
 from novum.cells import focv_bias, focv_sample_hold
 from novum.cells.focv_sample_hold import MIRROR_L, PAIR_GM_ID
 from novum.circuit import MOS
 from novum.config import Corner
 from novum.kits import kit
 from novum.netlist import NetlistError, netlist
-from novum.sizing import Design, Devices, SizingError, finger_width
+from novum.sizing import SWITCH_VDS, Design, Devices, SizingError, finger_width
 from novum.spice import SpiceError, measured, printed
 
 TOLERANCE = 0.2
@@ -48,7 +49,7 @@ BIASED = {
 }
 INPUTS = ("M1", "M2")
 
-FIGURES = ("gm", "cgg", "settling", "droop", "divider", "injection")
+FIGURES = ("gm", "cgg", "settling", "droop", "leakage", "divider", "injection")
 
 
 class PredictionError(ValueError):
@@ -341,22 +342,89 @@ def droop_deck(cells: list[str], where: Corner, level: float, distance: float) -
         "quit 0", ".endc", ".end", ""])
 
 
-def droop_rate(design: Design, devices: Devices, level: float, distance: float, duration: float) -> float:
-    """Average rate in V/s at which the gate's off-current pulls the hold node towards its far side.
+@dataclass
+class Leak:
+    """One current onto the hold node, positive into it."""
 
-    The distance shrinks as the node moves, so the sizing's leakage is
-    integrated over the hold.
+    name: str
+    current: float
+
+
+def hold_capacitance(design: Design, where: Corner) -> float:
+    """The drawn hold capacitor at the corner's capacitor level."""
+    side = design.sizes[focv_sample_hold.NAME].hold_side
+    return kit.mim_capacitance(side, side, where.cap)
+
+
+def channel_leak(devices: Devices, device: str, size: MOS, level: float, far: float) -> float:
+    """Channel current of an off gate device from its far side onto the hold node.
+
+    The gate sits at the bulk (VDD for the PMOS, VSS for the NMOS), so the
+    table point with the gate and source on the bulk has the same pinch-off
+    voltage, and both sides are taken by their distance from the bulk.
     """
+    table = devices[device]
+    width = finger_width(size)
+    thermal = eq.thermal_voltage(table.temp)
+    bulk = devices.corner.vdd if device in (kit.PMOS, kit.PMOS_LVT) else 0.0
+    near, away = sorted((abs(level - bulk), abs(far - bulk)))
+    current = table.value("ID/W", size.l, width, 0.0, SWITCH_VDS) * size.w
+    gm_id = table.value("GM/ID", size.l, width, 0.0, SWITCH_VDS)
+    slope = 1 + table.value("GMB/GM", size.l, width, 0.0, SWITCH_VDS)
+    try:
+        magnitude = eq.off_channel(current, gm_id, slope, SWITCH_VDS, near, away, thermal)
+    except ValueError as error:
+        raise PredictionError(f"channel of {device}: {error}") from error
+    return math.copysign(magnitude, far - level)
+
+
+def junction_leak(device: str, size: MOS, where: Corner, level: float, side: str = "s") -> float:
+    """Junction current of the hold node's diffusion of a device, positive into the node.
+
+    The NMOS diffusion leaks to VSS and the PMOS one from its n-well at VDD.
+    """
+    finger = finger_width(size)
+    terms = kit.junction(device, size.l, finger, where.process, side)
+    area, perimeter = kit.diffusion(side, size.w, size.nf)
+    saturation = terms.saturation(area, perimeter, size.nf)
+    saturation *= eq.junction_temperature_factor(where.temp, terms.tnom, terms.emission, terms.exponent)
+    pulls_up = device in (kit.PMOS, kit.PMOS_LVT)
+    reverse = where.vdd - level if pulls_up else level
+    current = eq.junction_current(saturation, reverse, terms.emission, where.temp)
+    return current if pulls_up else -current
+
+
+def gmin_leak(device: str, where: Corner, level: float) -> float:
+    """The conductance that ngspice places across the same junction, positive into the node."""
+    if device in (kit.PMOS, kit.PMOS_LVT):
+        return kit.GMIN * (where.vdd - level)
+    return -kit.GMIN * level
+
+
+def leaks(design: Design, devices: Devices, level: float, far: float) -> list[Leak]:
+    """Every current onto the hold node with the gate open, VSAH at level and bout at far."""
     sizes = design.sizes[focv_sample_hold.NAME]
-    hold = design.figures[focv_sample_hold.NAME]["hold_pf"] * 1e-12
+    where = devices.corner
+    found = []
+    for device, size in ((kit.PMOS_LVT, sizes.gate_p), (kit.NMOS_LVT, sizes.gate_n)):
+        found += [Leak(f"channel of {device}", channel_leak(devices, device, size, level, far)),
+                  Leak(f"junction of {device}", junction_leak(device, size, where, level)),
+                  Leak(f"gmin of {device}", gmin_leak(device, where, level))]
+    return found
+
+
+def droop_rate(design: Design, devices: Devices, level: float, distance: float, duration: float) -> float:
+    """Average rate in V/s at which the hold node moves over the hold, the far side distance above.
+
+    The currents depend on the node, so they are integrated over the hold.
+    """
+    capacitance = hold_capacitance(design, devices.corner)
     moved = 0.0
     step = duration / DROOP_STEPS
     for _ in range(DROOP_STEPS):
-        gap = distance - moved
-        if gap <= 0:
-            break
-        current = focv_sample_hold.leakage(devices, sizes.gate_p, sizes.gate_n, level + moved, gap)
-        moved = min(distance, moved + current * step / hold)
+        node = level + moved
+        current = sum(item.current for item in leaks(design, devices, node, level + distance))
+        moved += current * step / capacitance
     return moved / duration
 
 
@@ -366,12 +434,71 @@ def droop(design: Design, cells: list[str], folder: Path) -> Prediction:
     start = 200e-9
     try:
         predicted = droop_rate(design, devices, LEVEL, distance, DROOP_HOLD - start)
-    except SizingError as error:
+    except (SizingError, ValueError) as error:
         raise PredictionError(f"droop prediction: {error}") from error
     values = run(droop_deck(cells, devices.corner, LEVEL, distance), Path(folder), f"droop_{DROOP_CORNER}",
                  ["rate_mv_per_ms"])
     return Prediction(f"droop rate over {DROOP_HOLD * 1e3:g} ms at {DROOP_CORNER}, far side "
                       f"{distance * 1e3:.1f} mV above", "mV/ms", predicted, values["rate_mv_per_ms"])
+
+
+# currents onto the hold node, one at a time
+
+GATE = {kit.PMOS_LVT: "xsh.xmgp", kit.NMOS_LVT: "xsh.xmgn"}
+SMALL_GMIN = 1e-15
+
+
+def leak_deck(cells: list[str], where: Corner, level: float, far: float) -> str:
+    """Operating point in the hold with VSAH held at level, first at the default gmin, then at SMALL_GMIN.
+
+    The gate devices have bout as drain and VSAH as source, so id is the
+    channel current onto VSAH. ibs is the source junction with its gmin, as
+    the model sees it: out of VSAH for the NMOS when negative, into VSAH for
+    the PMOS when negative.
+    """
+    lines = [*deck_head("currents onto the hold node of focv_sample_hold in the hold", where, cells, f"{far:g}"),
+             "vclk CLK 0 0",
+             f"vsah VSAH 0 {level:g}",
+             ".control", "set num_threads=1"]
+    for stage, gmin in (("full", None), ("small", SMALL_GMIN)):
+        if gmin is not None:
+            lines.append(f"option gmin={gmin:g}")
+        lines.append("op")
+        for device, instance in GATE.items():
+            probe = kit.device_probe(instance, device)
+            label = "p" if device == kit.PMOS_LVT else "n"
+            lines += [f"let {label}_channel_{stage} = {probe}[id]",
+                      f"let {label}_junction_{stage} = {probe}[ibs]",
+                      f"print {label}_channel_{stage} {label}_junction_{stage}"]
+    lines += ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leak_terms(design: Design, cells: list[str], folder: Path) -> list[Prediction]:
+    """Each current onto the hold node at the start of the droop hold, predicted against the operating point."""
+    devices = corner_tables(design, DROOP_CORNER)
+    where = devices.corner
+    far = LEVEL + droop_distance()
+    try:
+        predicted = {item.name: item.current for item in leaks(design, devices, LEVEL, far)}
+    except (SizingError, ValueError) as error:
+        raise PredictionError(f"leakage prediction: {error}") from error
+    names = [f"{label}_{term}_{stage}" for label in ("p", "n") for term in ("channel", "junction")
+             for stage in ("full", "small")]
+    values = run(leak_deck(cells, where, LEVEL, far), Path(folder), f"leaks_{DROOP_CORNER}", names)
+    found = []
+    for device in GATE:
+        label = "p" if device == kit.PMOS_LVT else "n"
+        into = -1 if label == "p" else 1
+        junction = into * values[f"{label}_junction_small"]
+        gmin = into * values[f"{label}_junction_full"] - junction
+        found += [Prediction(f"junction of {device} at {DROOP_CORNER}", "fA",
+                             predicted[f"junction of {device}"] * 1e15, junction * 1e15),
+                  Prediction(f"gmin of {device} at {DROOP_CORNER}", "fA",
+                             predicted[f"gmin of {device}"] * 1e15, gmin * 1e15)]
+    found.insert(0, Prediction(f"channel of {kit.PMOS_LVT} at {DROOP_CORNER}", "fA",
+                               predicted[f"channel of {kit.PMOS_LVT}"] * 1e15, values["p_channel_small"] * 1e15))
+    return found
 
 
 # divider current
@@ -464,6 +591,8 @@ def compare(design: Design, folder: Path, figures: list[str] | None = None) -> t
                 found.append(settling(design, cells, folder))
             elif name == "droop":
                 found.append(droop(design, cells, folder))
+            elif name == "leakage":
+                found += leak_terms(design, cells, folder)
             elif name == "divider":
                 found.append(divider(design, cells, folder))
             else:

@@ -121,7 +121,7 @@ def subcircuit(path: Path, name: str) -> Subcircuit:
 
 FUNCTIONS = {
     "max": max, "min": min, "log": math.log, "sqrt": math.sqrt, "exp": math.exp,
-    "abs": abs, "tanh": math.tanh, "floor": math.floor,
+    "abs": abs, "tanh": math.tanh, "floor": math.floor, "int": math.trunc,
     "gauss": lambda mean, *spread: mean, "agauss": lambda mean, *spread: mean,
 }
 OPERATORS = {

@@ -82,6 +82,9 @@ set num_threads=1
 set rndseed=1
 """
 
+# ngspice's default gmin in S, which its BSIM4 code places across every source and drain junction
+GMIN = 1e-12
+
 
 class KitError(SpiceError):
     pass
@@ -150,6 +153,14 @@ DIFFUSION = {
 }
 
 
+def diffusion(side: str, w: float, nf: int = 1) -> tuple[float, float]:
+    """Area in um2 and perimeter in um that the symbol writes for the source (s) or drain (d)."""
+    if side not in ("s", "d") or w <= 0 or nf < 1:
+        raise KitError(f"diffusion of side {side} at W {w} nf {nf}")
+    values = Scope({"w": repr(w), "nf": str(nf)})
+    return values.evaluate(DIFFUSION[f"a{side}"]), values.evaluate(DIFFUSION[f"p{side}"])
+
+
 def mos_instance(name: str, nets: list[str], device: str, w: float, l: float, nf: int = 1) -> str:
     """A MOS instance line as xschem netlists the kit symbol, nets in TERMINALS order."""
     if device not in MOSFETS or len(nets) != len(TERMINALS[device]):
@@ -209,6 +220,79 @@ def scope(corner: str, process: str, local: dict[str, str]) -> Scope:
 
 def subcircuit(file: str, name: str) -> spice.Subcircuit:
     return spice.subcircuit(model_file(file), name)
+
+
+# MOS junctions
+
+@dataclass
+class Junction:
+    """Source or drain junction terms of one model bin, SI units as in the model card."""
+
+    model: str
+    area: float
+    sidewall: float
+    gate_edge: float
+    emission: float
+    exponent: float
+    tnom: float
+    edge_width: float
+    perimeter_mode: int
+
+    def saturation(self, area_um2: float, perimeter_um: float, nf: int = 1) -> float:
+        """Saturation current at tnom of a diffusion of the given area and perimeter.
+
+        With permod 1 the perimeter includes the edge under the gate, which
+        the model takes out and counts with its own density.
+        """
+        edge = self.edge_width * nf
+        sidewall = perimeter_um * 1e-6 - (edge if self.perimeter_mode == 1 else 0.0)
+        return area_um2 * 1e-12 * self.area + max(sidewall, 0.0) * self.sidewall + edge * self.gate_edge
+
+
+# BSIM4 defaults of the source junction terms, and the names of the drain ones
+JUNCTION_DEFAULTS = {"jss": 1e-4, "jsws": 0.0, "jswgs": 0.0, "njs": 1.0, "xtis": 3.0}
+DRAIN_TERMS = {"jss": "jsd", "jsws": "jswd", "jswgs": "jswgd", "njs": "njd", "xtis": "xtid"}
+
+
+@lru_cache(maxsize=None)
+def fet_models(device: str) -> spice.Subcircuit:
+    return subcircuit("models_fet.spice", model_name(device))
+
+
+def model_bin(device: str, l: float, w: float) -> tuple[str, dict[str, str]]:
+    """Model card of the bin that holds a finger of w by l um."""
+    if device not in MOSFETS:
+        raise KitError(f"not a MOS device: {device}")
+    found = []
+    for name, card in fet_models(device).models.items():
+        try:
+            lmin, lmax, wmin, wmax = (spice.value(card[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
+        except (KeyError, ValueError):
+            continue
+        if lmin - 1e-6 <= l < lmax - 1e-6 and wmin - 1e-6 <= w < wmax - 1e-6:
+            found.append((name, card))
+    if len(found) != 1:
+        raise KitError(f"{len(found)} model bins of {device} hold L {l} W {w}")
+    return found[0]
+
+
+def junction(device: str, l: float, w: float, process: str = "tt", side: str = "s") -> Junction:
+    """Junction terms of the source (s) or drain (d) of a finger of w by l um."""
+    if side not in ("s", "d"):
+        raise KitError(f"junction side {side}")
+    name, card = model_bin(device, l, w)
+    values = Scope(card, corner_params(str(pdk_root()), "nom", process))
+
+    def term(key: str, default: float) -> float:
+        return values.value(key) if key in card else default
+
+    # the drain terms fall back on the source ones, dwj on dwc
+    source = {key: term(key, default) for key, default in JUNCTION_DEFAULTS.items()}
+    if side == "d":
+        source = {key: term(DRAIN_TERMS[key], value) for key, value in source.items()}
+    width_offset = term("dwj", term("dwc", 0.0))
+    return Junction(name, source["jss"], source["jsws"], source["jswgs"], source["njs"], source["xtis"],
+                    term("tnom", 27.0), w * 1e-6 - 2 * width_offset, int(term("permod", 1)))
 
 
 # res_xhigh_po
