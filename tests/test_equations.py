@@ -120,3 +120,71 @@ def test_mim_side_against_the_kit_model():
     assert kit.mim_capacitance(side, side) == pytest.approx(1e-12, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         eq.mim_side(-1e-12, density, width_term)
+
+
+# hold-node leakage
+
+def test_junction_temperature_factor_against_a_hand_calculation():
+    # nfet_01v8_lvt bin at 70 C from tnom 30 C: njs 1.2928, xtis 2
+    hot, cold = 343.15, 303.15
+    gap_hot = 1.16 - 7.02e-4 * hot ** 2 / (hot + 1108)
+    gap_cold = 1.16 - 7.02e-4 * cold ** 2 / (cold + 1108)
+    k = 8.617333262e-5
+    hand = math.exp((gap_cold / (k * cold) - gap_hot / (k * hot) + 2 * math.log(hot / cold)) / 1.2928)
+    assert hand == pytest.approx(76.09, rel=1e-3)
+    assert eq.junction_temperature_factor(70, 30, 1.2928, 2) == pytest.approx(hand, rel=1e-9)
+    assert eq.junction_temperature_factor(30, 30, 1.2928, 2) == pytest.approx(1.0, rel=1e-12)
+    assert eq.junction_temperature_factor(-20, 30, 1.2928, 2) < 1
+
+
+def test_junction_current_saturates_in_reverse():
+    ut = eq.thermal_voltage(70)
+    assert eq.junction_current(1e-15, 0.8, 1.3, 70) == pytest.approx(1e-15, rel=1e-9, abs=0)
+    assert eq.junction_current(1e-15, 0.0, 1.3, 70) == 0.0
+    assert eq.junction_current(1e-15, ut, 1.0, 70) == pytest.approx(1e-15 * (1 - math.exp(-1)), rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        eq.junction_current(1e-15, -0.1, 1.3, 70)
+
+
+def test_off_channel_in_weak_inversion_is_the_exponential_law():
+    # gm/ID at the weak-inversion limit: the current falls by exp(-VSB/UT), the drain adds its own term
+    ut = eq.thermal_voltage(70)
+    slope = 1.25
+    current = 1e-12
+    hand = current * (math.exp(-0.4 / ut) - math.exp(-0.45 / ut)) / (1 - math.exp(-0.05 / ut))
+    found = eq.off_channel(current, 1 / (slope * ut), slope, 0.05, 0.4, 0.45, ut)
+    assert found == pytest.approx(hand, rel=1e-6, abs=0)
+
+
+def test_off_channel_gives_back_its_own_point():
+    ut = eq.thermal_voltage(70)
+    assert eq.off_channel(2.5e-8, 16.3, 1.23, 0.05, 0.0, 0.05, ut) == pytest.approx(2.5e-8, rel=1e-9, abs=0)
+
+
+def test_off_channel_in_moderate_inversion_lies_above_the_exponential_law():
+    # the table point sits near threshold, so the exponential law from it reads low
+    ut = eq.thermal_voltage(70)
+    exponential = 2.5e-8 * (math.exp(-0.435 / ut) - math.exp(-0.45 / ut)) / (1 - math.exp(-0.05 / ut))
+    found = eq.off_channel(2.5e-8, 16.3, 1.23, 0.05, 0.435, 0.45, ut)
+    assert 2 * exponential < found < 10 * exponential
+
+
+def test_pinch_off_matches_the_asked_gm_id():
+    ut = eq.thermal_voltage(27)
+    x = eq.pinch_off(20.0, 1.3, 0.05, ut)
+    drain = 0.05 / ut
+    ratio = (eq.ekv_slope(x) - eq.ekv_slope(x - drain)) / (eq.ekv(x) - eq.ekv(x - drain))
+    assert ratio == pytest.approx(20.0 * 1.3 * ut, rel=1e-6)
+    assert eq.pinch_off(20.0, 1.3, 0.05, ut) < eq.pinch_off(10.0, 1.3, 0.05, ut)
+
+
+@pytest.mark.parametrize("args", [(0, 1.3, 0.05, 0.03), (20, 1.3, 0, 0.03), (20, -1, 0.05, 0.03)])
+def test_pinch_off_refuses_bad_inputs(args):
+    with pytest.raises(ValueError):
+        eq.pinch_off(*args)
+
+
+@pytest.mark.parametrize("source, drain", [(0.45, 0.4), (-0.1, 0.2)])
+def test_off_channel_refuses_a_source_further_than_the_drain(source, drain):
+    with pytest.raises(ValueError):
+        eq.off_channel(1e-12, 20, 1.3, 0.05, source, drain, 0.03)

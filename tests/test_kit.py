@@ -136,3 +136,45 @@ def test_expression_evaluator():
     assert scope.evaluate("agauss(0, 1, 1) + log(1) - min(-1, 3)") == pytest.approx(1.0)
     with pytest.raises(SpiceError, match="itself"):
         Scope({"a": "a + 1"}).value("a")
+
+
+# MOS junctions
+
+@pytest.mark.parametrize("nf, source, drain", [(1, (0.42 * 0.29, 2 * 0.71), (0.42 * 0.29, 2 * 0.71)),
+                                               (2, (0.84 * 0.29, 4 * 0.71), (0.42 * 0.29, 2 * 0.71)),
+                                               (3, (1.26 / 3 * 2 * 0.29, 4 * (0.42 + 0.29)),
+                                                (1.26 / 3 * 2 * 0.29, 4 * (0.42 + 0.29)))])
+def test_diffusion_of_the_symbol(nf, source, drain):
+    # fingers of 0.42 um: the source takes int((nf+2)/2) strips, the drain int((nf+1)/2)
+    w = 0.42 * nf
+    assert kit.diffusion("s", w, nf) == pytest.approx(source)
+    assert kit.diffusion("d", w, nf) == pytest.approx(drain)
+
+
+@pytest.mark.parametrize("args", [("g", 0.42, 1), ("s", 0.0, 1), ("d", 0.42, 0)])
+def test_diffusion_refuses_bad_inputs(args):
+    with pytest.raises(kit.KitError):
+        kit.diffusion(*args)
+
+
+def test_junction_of_the_transmission_gate_nmos_against_its_model_card():
+    # nlowvt_model.40 holds L 0.15 to 0.18 um, W 0.42 to 1 um: jss 2.75e-3, jsws 6e-10, njs 1.2928, xtis 2, dwc 26 nm
+    terms = kit.junction(kit.NMOS_LVT, 0.15, 0.42, "ff")
+    assert terms.model == "nlowvt_model.40"
+    assert (terms.area, terms.sidewall, terms.gate_edge) == (2.75e-3, 6e-10, 0.0)
+    assert (terms.emission, terms.exponent, terms.tnom) == (1.2928, 2.0, 30.0)
+    assert terms.edge_width == pytest.approx(0.42e-6 - 2 * 26e-9)
+    hand = 0.42 * 0.29e-12 * 2.75e-3 + (2 * 0.71e-6 - (0.42e-6 - 52e-9)) * 6e-10
+    assert terms.saturation(0.42 * 0.29, 2 * 0.71) == pytest.approx(hand, rel=1e-9, abs=0)
+
+
+def test_junction_bins_on_either_side_of_a_length_edge():
+    assert kit.junction(kit.NMOS_LVT, 0.15, 0.42).model == "nlowvt_model.40"
+    assert kit.junction(kit.NMOS_LVT, 0.18, 0.42).model == "nlowvt_model.39"
+
+
+@pytest.mark.parametrize("device, l, w, side", [("nokit", 0.15, 0.42, "s"), (kit.NMOS_LVT, 0.01, 0.42, "s"),
+                                                (kit.NMOS_LVT, 0.15, 0.42, "g")])
+def test_junction_refuses_what_the_kit_does_not_hold(device, l, w, side):
+    with pytest.raises(kit.KitError):
+        kit.junction(device, l, w, "ff", side)

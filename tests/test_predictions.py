@@ -173,19 +173,87 @@ def test_settling_prediction_against_a_hand_calculation(asi_result):
     assert predictions.settling_time(asi_result, devices, predictions.LEVEL) == pytest.approx(hand, rel=0.01)
 
 
-def test_droop_rate_of_a_short_hold_is_the_sizing_leakage_over_c(asi_result):
-    # over 1 us the node barely moves, so the rate is the leakage at the full distance over C
+@pytest.fixture(scope="module")
+def hot(asi_result):
+    return predictions.corner_tables(asi_result, "ff")
+
+
+def test_droop_rate_of_a_short_hold_is_the_sum_of_the_leaks_over_c(asi_result, hot):
+    # over 1 us the node barely moves, so the rate is the net current at the start over the capacitor at cap low
+    side = asi_result.sizes[predictions.focv_sample_hold.NAME].hold_side
+    capacitance = predictions.kit.mim_capacitance(side, side, "low")
+    net = sum(item.current for item in predictions.leaks(asi_result, hot, 0.8, 0.8145))
+    rate = predictions.droop_rate(asi_result, hot, 0.8, 0.0145, 1e-6)
+    assert rate == pytest.approx(net / capacitance, rel=1e-3)
+    assert predictions.hold_capacitance(asi_result, hot.corner) == pytest.approx(capacitance, rel=1e-12)
+
+
+def test_gmin_leak_against_a_hand_calculation(hot):
+    # 1 pS from VSAH to VSS through the NMOS source, and from VDD through the PMOS one
+    where = hot.corner
+    assert predictions.gmin_leak(predictions.kit.NMOS_LVT, where, 0.8) == pytest.approx(-0.8e-12, abs=1e-18)
+    assert predictions.gmin_leak(predictions.kit.PMOS_LVT, where, 0.8) == pytest.approx((1.25 - 0.8) * 1e-12,
+                                                                                       abs=1e-18)
+
+
+@pytest.mark.parametrize("device, sign", [("nfet_01v8_lvt", -1), ("pfet_01v8_lvt", 1)])
+def test_junction_leak_against_a_hand_calculation(asi_result, hot, device, sign):
+    # NMOS from VSAH to VSS, PMOS from its n-well at VDD into VSAH
     sizes = asi_result.sizes[predictions.focv_sample_hold.NAME]
-    devices = predictions.corner_tables(asi_result, "ff")
-    hold = asi_result.figures[predictions.focv_sample_hold.NAME]["hold_pf"] * 1e-12
-    leak = predictions.focv_sample_hold.leakage(devices, sizes.gate_p, sizes.gate_n, 0.8, 0.0145)
-    rate = predictions.droop_rate(asi_result, devices, 0.8, 0.0145, 1e-6)
-    assert rate == pytest.approx(leak / hold, rel=0.01)
+    size = sizes.gate_n if device.startswith("n") else sizes.gate_p
+    terms = predictions.kit.junction(device, size.l, size.w, "ff")
+    area, perimeter = size.w * 0.29, 2 * (size.w + 0.29)
+    saturation = (area * 1e-12 * terms.area + (perimeter * 1e-6 - terms.edge_width) * terms.sidewall)
+    reverse = 0.8 if sign < 0 else 1.25 - 0.8
+    hand = sign * saturation * predictions.eq.junction_temperature_factor(70, 30, terms.emission, terms.exponent) \
+        * (1 - math.exp(-reverse / (terms.emission * predictions.eq.thermal_voltage(70))))
+    assert predictions.junction_leak(device, size, hot.corner, 0.8) == pytest.approx(hand, rel=1e-6, abs=0)
 
 
-def test_long_hold_never_moves_past_the_far_side(asi_result):
-    devices = predictions.corner_tables(asi_result, "ff")
-    assert predictions.droop_rate(asi_result, devices, 0.8, 0.0145, 10.0) * 10.0 <= 0.0145 + 1e-12
+def test_channel_leak_against_a_hand_calculation(asi_result, hot):
+    # the PMOS gate at VDD: both sides taken from VDD, the table point with gate and source at VDD
+    size = asi_result.sizes[predictions.focv_sample_hold.NAME].gate_p
+    table = hot["pfet_01v8_lvt"]
+    width = size.w / size.nf
+    current = table.value("ID/W", size.l, width, 0.0, 0.05) * size.w
+    gm_id = table.value("GM/ID", size.l, width, 0.0, 0.05)
+    slope = 1 + table.value("GMB/GM", size.l, width, 0.0, 0.05)
+    hand = predictions.eq.off_channel(current, gm_id, slope, 0.05, 1.25 - 0.8145, 1.25 - 0.8,
+                                      predictions.eq.thermal_voltage(70))
+    assert predictions.channel_leak(hot, "pfet_01v8_lvt", size, 0.8, 0.8145) == pytest.approx(hand, rel=1e-12)
+    assert predictions.channel_leak(hot, "pfet_01v8_lvt", size, 0.8145, 0.8) == pytest.approx(-hand, rel=1e-12)
+
+
+def test_channel_leak_flows_towards_the_lower_side_in_either_order(asi_result, hot):
+    size = asi_result.sizes[predictions.focv_sample_hold.NAME].gate_n
+    up = predictions.channel_leak(hot, "nfet_01v8_lvt", size, 0.7, 0.75)
+    down = predictions.channel_leak(hot, "nfet_01v8_lvt", size, 0.75, 0.7)
+    assert up > 0 > down
+    assert abs(up) == pytest.approx(abs(down), rel=1e-12)
+
+
+LEAKS = "".join(f"{label}_{term}_{stage} = -1e-14\n" for label in "pn" for term in ("channel", "junction")
+                for stage in ("full", "small"))
+
+
+@pytest.mark.parametrize("output", ["", LEAKS.replace("n_junction_small = -1e-14\n", ""),
+                                    LEAKS.replace("p_channel_small = -1e-14", "p_channel_small = nan"),
+                                    LEAKS.replace("p_junction_full = -1e-14", "p_junction_full = -1e-14x")])
+def test_garbled_leakage_output_fails(asi_result, tmp_path, monkeypatch, output):
+    monkeypatch.setattr(predictions.kit, "ngspice", lambda deck, folder, stem: output)
+    with pytest.raises(PredictionError):
+        predictions.leak_terms(asi_result, [], tmp_path)
+
+
+def test_leakage_reads_the_pmos_junction_into_the_node(asi_result, tmp_path, monkeypatch):
+    # a negative ibs is reverse current: out of VSAH for the NMOS, into it for the PMOS
+    output = LEAKS.replace("p_junction_small = -1e-14", "p_junction_small = -2e-14")
+    monkeypatch.setattr(predictions.kit, "ngspice", lambda deck, folder, stem: output)
+    found = {item.name: item for item in predictions.leak_terms(asi_result, [], tmp_path)}
+    assert found["junction of pfet_01v8_lvt at ff"].simulated == pytest.approx(20.0)
+    assert found["gmin of pfet_01v8_lvt at ff"].simulated == pytest.approx(-10.0)
+    assert found["junction of nfet_01v8_lvt at ff"].simulated == pytest.approx(-10.0)
+    assert found["gmin of nfet_01v8_lvt at ff"].simulated == pytest.approx(0.0)
 
 
 # the real comparison
@@ -193,7 +261,7 @@ def test_long_hold_never_moves_past_the_far_side(asi_result):
 @pytest.fixture(scope="module")
 def compared(asi_result, tmp_path_factory):
     found, problems = predictions.compare(asi_result, tmp_path_factory.mktemp("predictions"),
-                                          ["gm", "cgg", "settling", "droop"])
+                                          ["gm", "cgg", "settling", "droop", "leakage"])
     assert not problems
     return {item.name: item for item in found}
 
@@ -211,6 +279,18 @@ def test_settling_agrees_with_the_simulated_step(compared):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as novum:miss:droop_rate")
 def test_droop_rate_agrees_with_the_stretched_hold(compared):
     predictions.check([item for name, item in compared.items() if name.startswith("droop")])
+
+
+@pytest.mark.slow
+def test_junction_and_gmin_terms_agree_with_the_operating_point(compared):
+    found = [item for name, item in compared.items() if name.startswith(("junction of", "gmin of"))]
+    assert len(found) == 4
+    predictions.check(found)
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as novum:miss:droop_channel")
+def test_channel_term_agrees_with_the_operating_point(compared):
+    predictions.check([item for name, item in compared.items() if name.startswith("channel of")])
