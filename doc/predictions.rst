@@ -38,10 +38,14 @@ Figures
      - time from the CLK rising edge until VSAH stays within 0.5 mV of its value at the end
        of the sample, after VIN has stepped up by 50 mV in the middle of the hold before
    * - droop
-     - the sizing's off-current of the transmission gate over the hold capacitance,
-       integrated over the hold as the hold node approaches the far side
+     - the net current onto the hold node (see Droop below) over the hold capacitor at the
+       corner's capacitor level, integrated over the hold as the node moves
      - VSAH slope over a hold stretched to 1 ms at ff, 70 °C, VIN stepped up by 14.5 mV
        100 ns after the gate opens
+   * - leakage
+     - each term of that net current with VSAH at 0.8 V and bout 14.5 mV above it
+     - operating point at ff, 70 °C, CLK held low and VSAH held by a source, reading id and
+       ibs of both gate devices, once at the default gmin and once at a gmin of 1e-15 S
    * - divider
      - Voc over the divider resistance
      - not wired, because focv_divider is not built yet
@@ -64,8 +68,96 @@ slewing is not modelled. The delay of the phase drivers is left out.
 
 The droop is taken with the far side of the transmission gate 14.5 mV from the hold node,
 which is the input slope of the sample testbench times the 3.3 us hold and is the distance
-at which the sizing takes its leakage. The prediction leaves out the junction leakage of
-the diffusions on the hold node.
+at which the sizing takes its leakage.
+
+Droop
+-----
+
+VSAH is the source of both devices of the transmission gate (MGP and MGN) and the top plate
+of the hold capacitor, and nothing else connects to it in the droop testbench. The
+prediction sums these currents onto it, each with its sign:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - model
+     - sense
+   * - channel of MGP and MGN
+     - the table point with the gate and source on the bulk (VGS = 0, VDS = 50 mV), carried
+       along the EKV curve ln²(1 + e^(x/2)) at the same pinch-off voltage to the two sides'
+       distances from the bulk; the pinch-off voltage comes from gm/ID at that point and n
+       from 1 + gmb/gm
+     - from the higher side to the lower
+   * - junction of each source diffusion
+     - saturation current from the bin's jss, jsws and jswgs and the symbol's as and ps
+       (the edge under the gate taken out of ps, as permod = 1 asks), scaled to the
+       temperature with njs and xtis as BSIM4 does, times 1 − exp(−V/(njs UT))
+     - NMOS out of VSAH to VSS, PMOS into VSAH from its n-well at VDD
+   * - gmin of each source junction
+     - ngspice's default gmin of 1e-12 S, which its BSIM4 code places across every source
+       and drain junction, times the junction voltage
+     - as the junction
+
+The gate of an off device sits at its bulk, so its current falls with the distance of the
+source from the bulk and not with a reverse VGS alone. At ff the MGP table point is near
+threshold (gm/ID of 16.3 S/A against 27.5 S/A for 1/(n UT)), which is why the EKV curve
+is used rather than the exponential law. The models have no gate current (igcmod and
+igbmod are 0) and no GIDL (agidl is 0), and the kit's MIM capacitor is a plain capacitor.
+The prediction takes the MIM capacitance alone, and the diffusion and overlap capacitance
+on VSAH adds about 1 %.
+
+Note that gmin sets almost all of the simulated droop. With it the net current is about
+0.36 pA out of VSAH, and at a gmin of 1e-15 S it is 9 fA. A droop figure from ngspice at
+its default gmin is therefore a figure of the simulator, and the devices alone leak more
+than an order of magnitude less at ff, 70 °C.
+
+The prediction was reached in three attempts, each against the droop testbench above at
+the default gmin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - modelled
+     - predicted
+     - simulated
+     - ratio
+   * - 1 (commit 0138ea5)
+     - the sizing's off-current of the gate, carried down from the table's two lowest VGS
+       points with the slope between them, with the 1 − exp(−VDS/UT) factor and no junctions
+     - 7.326 mV/ms
+     - −0.3773 mV/ms
+     - −19.4
+   * - 2
+     - channel of both gate devices along the EKV curve with the source on the bulk, and
+       the junction of each source diffusion
+     - −0.0443 mV/ms
+     - −0.3773 mV/ms
+     - 0.118
+   * - 3 (commit 9649df8)
+     - attempt 2 and the gmin of both source junctions
+     - −0.4127 mV/ms
+     - −0.3773 mV/ms
+     - 1.094
+
+The first attempt took the channel to be 7.8 pA into VSAH. The slope between the two
+lowest table points (145 mV a decade for MGP at ff) is that of a device near threshold,
+and the source's 0.44 V from the n-well was left out. The terms were then separated by
+running the droop deck with id, ibs, igidl and the gate currents of MGP and MGN printed at
+10, 100, 500 and 1000 us, once as it stands and once with gmin at 1e-15 S. At 10 us the
+first run read 0.874 pA out of VSAH through the MGN source junction, 0.466 pA into it
+through the MGP one, 49 fA of MGP channel and 7e-21 A of MGN channel, with no gate or
+GIDL current. The second read 74.3 fA, 16.5 fA and 49.2 fA, and its VSAH slope was
+−0.0091 mV/ms. The differences are gmin times 0.8 V and 0.45 V. The second attempt still
+took the devices alone, so it missed by the gmin share.
+
+The terms of the third attempt against the leakage operating point are given under
+Results. The MGP channel is predicted at a third of its simulated value. The plain
+exponential law from the same table point gives 4.9 fA, a tenth. The channel is small
+against the two gmin terms, so the droop rate meets its 20 % while the channel term
+itself misses. The channel term is kept in
+tests/test_predictions.py as an expected failure (novum:miss:droop_channel).
 
 Results
 -------
