@@ -163,7 +163,9 @@ Results
 -------
 
 The values below come from ``python3 -m novum predictions --pv pv/asi.toml --limits
-signoff/focv_asi.limits.toml`` on commit 0138ea5, which took 207 s on two cores.
+signoff/focv_asi.limits.toml`` on commit 0138ea5, which took 207 s on two cores. The
+droop and leakage rows come from the same command with ``--figures droop leakage`` on
+commit 323e0cf.
 
 .. list-table::
    :header-rows: 1
@@ -214,10 +216,35 @@ signoff/focv_asi.limits.toml`` on commit 0138ea5, which took 207 s on two cores.
      - 0.909
      - pass
    * - droop rate at ff, 70 °C
-     - 7.326 mV/ms
+     - −0.4127 mV/ms
      - −0.3773 mV/ms
-     - −19.4
+     - 1.094
+     - pass
+   * - channel of MGP at ff
+     - 15.39 fA
+     - 50.39 fA
+     - 0.305
      - fail
+   * - junction of MGP at ff
+     - 16.04 fA
+     - 16.50 fA
+     - 0.973
+     - pass
+   * - gmin of MGP at ff
+     - 450.0 fA
+     - 449.6 fA
+     - 1.001
+     - pass
+   * - junction of MGN at ff
+     - −73.51 fA
+     - −74.32 fA
+     - 0.989
+     - pass
+   * - gmin of MGN at ff
+     - −800.0 fA
+     - −799.2 fA
+     - 1.001
+     - pass
    * - injection step at tt
      - 0.3752 mV
      - 0.1839 mV
@@ -229,13 +256,11 @@ signoff/focv_asi.limits.toml`` on commit 0138ea5, which took 207 s on two cores.
      -
      - not wired
 
-The droop and injection misses are listed in signoff/pending and kept in
-tests/test_predictions.py as expected failures. In the droop run the hold node moved
-away from the far side, by 0.38 mV over the hold, so the net current on the node was
-about 0.4 pA out of it against the 7.8 pA into it that the sizing's off-current gives.
-The gate's off-current and the junction leakage of the hold node were not simulated
-apart, so which of the two terms the prediction misses is not known. The hold capacitor
-is set by the kick allocation, and the sizing's leakage figure sets nothing at present.
+The injection miss is listed in signoff/pending, and it and the channel term of MGP are
+kept in tests/test_predictions.py as expected failures. A positive leakage current flows
+into VSAH. The channel of MGN (7e-21 A in the operating point) is not compared. The hold
+capacitor is set by the kick allocation, and the sizing's own leakage figure, the
+off-current of the first droop attempt, sets nothing at present.
 
 Planted fault
 -------------
