@@ -178,3 +178,22 @@ def test_junction_bins_on_either_side_of_a_length_edge():
 def test_junction_refuses_what_the_kit_does_not_hold(device, l, w, side):
     with pytest.raises(kit.KitError):
         kit.junction(device, l, w, "ff", side)
+
+
+def test_garbled_junction_term_fails(monkeypatch, tmp_path):
+    real = (kit.library().parent / "continuous/models_fet.spice").read_text()
+    garbled = real.replace("jsws = 6E-10", "jsws = 6E-10*(")
+    assert garbled != real
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, {"continuous/models_fet.spice": garbled})))
+    with pytest.raises(SpiceError, match="parse"):
+        kit.junction(kit.NMOS_LVT, 0.15, 0.42, "ff")
+
+
+def test_missing_model_bin_fails(monkeypatch, tmp_path):
+    real = (kit.library().parent / "continuous/models_fet.spice").read_text()
+    cut = real.replace(".model nlowvt_model.40 nmos\n+ level = 54 lmin = 1.5E-7",
+                       ".model nlowvt_model.40 nmos\n+ level = 54 lmin = 1.6E-7")
+    assert cut != real
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, {"continuous/models_fet.spice": cut})))
+    with pytest.raises(kit.KitError, match="0 model bins"):
+        kit.junction(kit.NMOS_LVT, 0.15, 0.42, "ff")

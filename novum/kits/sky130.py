@@ -255,7 +255,7 @@ DRAIN_TERMS = {"jss": "jsd", "jsws": "jswd", "jswgs": "jswgd", "njs": "njd", "xt
 
 
 @lru_cache(maxsize=None)
-def fet_models(device: str) -> spice.Subcircuit:
+def fet_models(root: str, device: str) -> spice.Subcircuit:
     return subcircuit("models_fet.spice", model_name(device))
 
 
@@ -264,7 +264,7 @@ def model_bin(device: str, l: float, w: float) -> tuple[str, dict[str, str]]:
     if device not in MOSFETS:
         raise KitError(f"not a MOS device: {device}")
     found = []
-    for name, card in fet_models(device).models.items():
+    for name, card in fet_models(str(pdk_root()), device).models.items():
         try:
             lmin, lmax, wmin, wmax = (spice.value(card[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
         except (KeyError, ValueError):
