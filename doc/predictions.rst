@@ -86,7 +86,7 @@ prediction sums these currents onto it, each with its sign:
    * - channel of MGP and MGN
      - the table point with the gate and source on the bulk (VGS = 0, VDS = 50 mV), carried
        along the EKV curve ln²(1 + e^(x/2)) at the same pinch-off voltage to the two sides'
-       distances from the bulk; the pinch-off voltage comes from gm/ID at that point and n
+       distances from the bulk. The pinch-off voltage comes from gm/ID at that point, with n
        from 1 + gmb/gm
      - from the higher side to the lower
    * - junction of each source diffusion
@@ -109,8 +109,8 @@ on VSAH adds about 1 %.
 
 Note that gmin sets almost all of the simulated droop. With it the net current is about
 0.36 pA out of VSAH, and at a gmin of 1e-15 S it is 9 fA. A droop figure from ngspice at
-its default gmin is therefore a figure of the simulator, and the devices alone leak more
-than an order of magnitude less at ff, 70 °C.
+its default gmin is therefore a figure of the simulator, and the net current of the
+devices alone is about 40 times smaller at ff, 70 °C.
 
 The prediction was reached in three attempts, each against the droop testbench above at
 the default gmin.
@@ -131,7 +131,8 @@ the default gmin.
      - −19.4
    * - 2
      - channel of both gate devices along the EKV curve with the source on the bulk, and
-       the junction of each source diffusion
+       the junction of each source diffusion (the code of commit 9649df8 with the gmin
+       terms set to zero)
      - −0.0443 mV/ms
      - −0.3773 mV/ms
      - 0.118
