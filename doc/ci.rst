@@ -6,9 +6,10 @@ sizes, schematics, netlists and GDS with ``make all`` (two jobs), runs ``make te
 ``signoff run signoff/focv_asi.toml`` whole, and prints signoff/pending. The limit is
 60 minutes on two cores.
 
-The times below come from one run of ``.ci/run`` on a fresh clone of commit f8a3cea, with
+The times below come from one run of ``.ci/run`` on a fresh clone of commit b761c04, with
 an empty HOME, on this project's machine (an 8-core AMD EPYC) held to two cores with
-``taskset -c 0,1``.
+``taskset -c 0,1``. Other simulations ran on the remaining six cores at the same time, so the
+figures carry some memory contention.
 
 .. list-table::
    :header-rows: 1
@@ -16,23 +17,27 @@ an empty HOME, on this project's machine (an 8-core AMD EPYC) held to two cores 
    * - step
      - wall time (s)
      - what runs
+   * - packages
+     - 0
+     - apt packages, already present
    * - install
-     - 6
+     - 7
      - ``pip install -e ".[test]"``
    * - build
-     - 68
-     - 20 tables of 4.2 s to 6.3 s each (4 devices at 5 corners), sizing, xschem netlists
-       and Magic layout of focv_bias and focv_sample_hold
+     - 127
+     - 20 tables of 7.9 s to 11.9 s each (4 devices at 5 corners, 9 widths), sizing,
+       xschem netlists, Magic layout of focv_bias and focv_sample_hold, and the table
+       spot check
    * - test
-     - 58
-     - 184 tests; the ngspice runs of the phase order, the kit read-back and the bias
-       current are the longest
+     - 263
+     - 290 tests passed and 3 expected failures; the ngspice runs of the phase order, the
+       kit read-back, the bias current and the table spot checks are the longest
    * - signoff
-     - 92
-     - DRC, LVS and extraction of both cells (7 s), sample_error at five corners on the
-       extracted cells (42 s), and the hold-capacitor fault with its rebuild (49 s)
+     - 421
+     - DRC, LVS and RC extraction of both cells (19 s), sample_error at five corners on
+       the extracted cells (208 s), and the hold-capacitor fault with its rebuild (212 s)
    * - total
-     - 224
+     - 818
      -
 
 Each ngspice process loads the combined model library in about 4 s. One run of the sample
