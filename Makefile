@@ -10,11 +10,12 @@ BENCHES := $(shell $(PYTHON) -m novum benches)
 all: netlists gds spot-check
 
 include mk/tables.mk
+include mk/mismatch.mk
 include mk/layout.mk
 
 views: $(VIEWS)/sizes.json
 
-$(VIEWS)/sizes.json: $(TABLE_FILES) $(wildcard novum/*.py novum/*/*.py) $(PV) $(LIMITS) xschem/xschemrc
+$(VIEWS)/sizes.json: $(TABLE_FILES) $(MISMATCH_FILE) $(wildcard novum/*.py novum/*/*.py) $(PV) $(LIMITS) xschem/xschemrc
 	@test -n "$(CELLS)" || { echo "no cells from python3 -m novum cells"; exit 1; }
 	@mkdir -p $(VIEWS)
 	$(PYTHON) -m novum views --pv $(PV) --limits $(LIMITS) --tables $(TABLE_DIR) --out $(VIEWS) \
@@ -27,8 +28,8 @@ build/netlist/%.spice: $(VIEWS)/sizes.json
 
 gds: $(patsubst %,build/gds/%.gds,$(CELLS))
 
-# the tests size the controller, so they need the tables
-test: tables
+# the tests size the controller, so they need the tables and the mismatch coefficients
+test: tables mismatch
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet -e ".[test]"
 	$(PYTHON) -m pytest -q
 

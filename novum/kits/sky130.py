@@ -162,6 +162,61 @@ def ngspice(deck: str, folder: Path, stem: str) -> str:
     return spice.run(deck, folder, stem, SPICEINIT)
 
 
+# mismatch
+
+# threshold matching constants of the core devices, from the SkyWater sky130 model library,
+# global parameters, section "Matching constants", in V um. One device varies by the constant
+# over sqrt(W L), so a pair differs by sqrt(2) times that.
+MISMATCH_VTH0 = {NMOS: 3.356e-3, NMOS_LVT: 5.456e-3, PMOS: 5.856e-3, PMOS_LVT: 1.089e-2}
+
+# the _mm sections set MC_MM_SWITCH = 1, which adds an AGAUSS term to each instance's delvto
+MISMATCH_SECTIONS = {process: f"{process}_mm" for process in PROCESSES}
+MISMATCH_SWITCH = "mc_mm_switch"
+
+
+def mismatch_lines(process: str, seed: int) -> list[str]:
+    """Deck lines that load one corner with per-instance mismatch drawn from a fixed seed.
+
+    The seed goes into the deck as .option seed, because rndseed in .spiceinit
+    does not fix the AGAUSS draws of the model parameters.
+    """
+    if process not in MISMATCH_SECTIONS:
+        raise KitError(f"no mismatch section for process {process}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise KitError(f"seed must be a positive integer, got {seed!r}")
+    section = MISMATCH_SECTIONS[process]
+    switch = spice.library_params(library(), section).get(MISMATCH_SWITCH)
+    if switch is None or spice.value(switch) != 1:
+        raise KitError(f"section {section} of {library()} does not switch mismatch on")
+    return [f".lib {library()} {section}", f".option seed={seed}"]
+
+
+def nominal_avt(device: str) -> float:
+    """The kit's threshold coefficient of a pair, sigma(dVT) sqrt(W L), in V um.
+
+    The models of the core devices vary only the threshold, so the kit has no
+    current-factor coefficient. nfet_01v8 scales its term with the width and
+    length factors of its corner shift, so a small device varies more than
+    the constant says.
+    """
+    if device not in MISMATCH_VTH0:
+        raise KitError(f"not a core MOS device: {device}")
+    return MISMATCH_VTH0[device] * 2 ** 0.5
+
+
+def check_mismatch_constants() -> None:
+    """MISMATCH_VTH0 against the values that the kit's model files give."""
+    values = spice.global_params(model_file("models_global.spice"))
+    misses = []
+    for device, constant in MISMATCH_VTH0.items():
+        name = f"sw_mm_vth0_{model_name(device)}"
+        found = Scope(values).value(name) if name in values else None
+        if found is None or abs(found / constant - 1) > 1e-9:
+            misses.append(f"{name} is {found}, expected {constant}")
+    if misses:
+        raise KitError("matching constants differ from the kit: " + "; ".join(misses))
+
+
 # xschem
 
 def xschem_library() -> Path:
