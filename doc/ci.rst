@@ -39,6 +39,10 @@ Each ngspice process loads the combined model library in about 4 s. One run of t
 testbench (200 us, 20 clock periods) took about 13 s at tt on the schematic netlist with
 ``signoff sim``.
 
+The mismatch coefficients came after that run. The sizing step depends on them, so the build
+step now includes ``make -j2 mismatch`` (62 s on two cores), and tests/test_mismatch.py adds
+about 55 s of ngspice runs. A whole ``.ci/run`` has not been timed with them.
+
 Planned growth, before it is measured: the 45 runs of vsah_error and the 40 Monte Carlo runs
 of comparator_offset come with the comparator and the top level, and the extracted top's cost
 per clock period will be measured as soon as it exists.

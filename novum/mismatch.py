@@ -499,7 +499,7 @@ def report(path: Path) -> list[str]:
                           " and ".join(f"{v:.1f}" for v in record["gm_id"])])
     return (list_table(["device", "A_VT (mV um)", "kit (mV um)", "ratio", "A_beta (% um)", "rho"], coefficients)
             + [""] + list_table(["device", "W / L (um)", "pairs", "seed", "sigma dVT (mV)", "ratio to kit",
-                                 "sigma dbeta (%)", "rho", "|VGS| (V)", "gm/ID (S/A)"], sizes))
+                                 "sigma dbeta (%)", "rho", "VGS magnitude (V)", "gm/ID (S/A)"], sizes))
 
 
 def main(argv: list[str] | None = None) -> int:
