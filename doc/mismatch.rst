@@ -13,8 +13,8 @@ Each device is simulated in one ngspice process of its own, with one thread and 
 folder (build/tables/work/mismatch_DEVICE). The deck loads the tt_mm section of the model
 library at 27 C, where every instance draws its own threshold shift. The draws are fixed by
 ``.option seed`` in the deck, because rndseed in .spiceinit does not fix them (two runs of
-one deck without it gave different currents). The seeds
-are 11, 12, 13 and 14 in the device order above.
+one deck without it gave different currents). The seeds are 11, 12, 13 and 14 in the device
+order above.
 
 A deck holds 500 pairs at W 2 L 1 and 500 pairs at W 8 L 4 (um, nf 1). Every device has its
 drain at 0.6 V and a common gate that is swept from 0 to 1.8 V (magnitudes) in 10 mV steps.
@@ -209,16 +209,17 @@ Three results matter for sizing:
 * Δβ/β is not an independent draw. It moves with ΔVT (\|ρ\| of at least 0.98), because a
   threshold shift in the models does not move the whole ID(VGS) curve sideways. The current
   changes by a different amount than gm/ID times the shift, and the extraction reads the
-  difference as a change of the current factor. ρ is negative for nfet_01v8, pfet_01v8 and nfet_01v8_lvt, which
-  raises their offset slightly in strong inversion, and positive for pfet_01v8_lvt, whose
-  offset therefore falls from weak to strong inversion.
+  difference as a change of the current factor. ρ is negative for nfet_01v8, pfet_01v8 and
+  nfet_01v8_lvt, which raises their offset slightly in strong inversion, and positive for
+  pfet_01v8_lvt, whose offset therefore falls from weak to strong inversion.
 
 Check at a third size
 ---------------------
 
 The coefficients are compared with a second simulation of a size that the fit did not use.
-400 diode-connected pairs of W 4 L 2 (seed 101) are fed with equal currents from one
-controlled source, and the offset is the difference of the two gate voltages. gm/ID is taken
+400 diode-connected pairs of W 4 L 2 (seed 101) are fed with equal currents, each device from
+its own current source controlled by one common voltage, and the offset is the difference of
+the two gate voltages. gm/ID is taken
 from the gate voltages at ±2 % of the current. The simulated sigma must lie within three
 standard errors of the prediction, where the standard error combines 1/sqrt(2(n−1)) of the
 400 pairs and 1/sqrt(2d) of the fit's d = 998 degrees of freedom. This allows a ratio of
