@@ -3,6 +3,7 @@ VIEWS := build/views
 PV := pv/asi.toml
 LIMITS := signoff/focv_asi.limits.toml
 CELLS := $(shell $(PYTHON) -m novum cells)
+LAYOUTS := $(shell $(PYTHON) -m novum cells --layout)
 BENCHES := $(shell $(PYTHON) -m novum benches)
 
 .PHONY: all views netlists gds test signoff results clean commit-views
@@ -25,7 +26,7 @@ netlists: $(patsubst %,build/netlist/%.spice,$(CELLS) $(BENCHES))
 build/netlist/%.spice: $(VIEWS)/sizes.json
 	$(PYTHON) -m novum.netlist --output build/netlist $(VIEWS)/xschem/$*.sch
 
-gds: $(patsubst %,build/gds/%.gds,$(CELLS))
+gds: $(patsubst %,build/gds/%.gds,$(LAYOUTS))
 
 # the tests size the controller, so they need the tables
 test: tables

@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes | phases | predictions | cells | benches."""
+"""Command line: python3 -m novum views | sizes | phases | predictions | readback | cells | benches."""
 
 from __future__ import annotations
 
@@ -10,12 +10,14 @@ from dataclasses import asdict
 from pathlib import Path
 
 from novum import cells, config, phases, predictions
+from novum.kits import kit
 from novum.layout import write_tcl
 from novum.sizing import Design
 from novum.xschem import write_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python3 -m novum views"
+PREDICTIONS = {"injection": predictions.injection, "divider_current": predictions.divider_current}
 
 
 def report(design: Design) -> dict:
@@ -31,7 +33,8 @@ def views(design: Design, out: Path) -> dict:
         top = module.build(design)
         for cell in [*top.subcells(), top]:
             write_cell(cell, schematics)
-        write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, module.PROBES)
+        if cells.has_layout(module):
+            write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, module.PROBES)
     for module in cells.CELLS:
         module.testbenches(design, schematics)
     shutil.copyfile(ROOT / "xschem" / "xschemrc", schematics / "xschemrc")
@@ -50,25 +53,50 @@ def print_phases(design: Design, corners: list[config.Corner], folder: Path):
         print(f"| {where.name} | " + " | ".join(f"{m.seconds * 1e9:.1f}" for m in steps) + " |")
 
 
+def print_readback(folder: Path):
+    """Computed against simulated kit devices at each resistor and capacitor level, then checked."""
+    rows = []
+    print("| level | device | computed | simulated | difference |")
+    print("|---|---|---|---|---|")
+    for level in kit.LEVELS:
+        for name, computed, simulated in kit.readback(folder, level=level):
+            rows.append((f"{level} {name}", computed, simulated))
+            print(f"| {level} | {name} | {computed:.6g} | {simulated:.6g} | {computed / simulated - 1:+.4%} |")
+    kit.check_readback(rows)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="novum")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("cells", help="the blocks, in sizing order")
+    listing = commands.add_parser("cells", help="the blocks, in sizing order")
+    listing.add_argument("--layout", action="store_true", help="only the blocks with a layout of their own")
     commands.add_parser("benches", help="the testbenches of every block")
+    readback = commands.add_parser("readback", help="kit resistor and MIM terms against ngspice")
+    readback.add_argument("--out", type=Path, default=Path("build") / "readback")
     for name in ("views", "sizes", "phases", "predictions"):
         command = commands.add_parser(name)
         command.add_argument("--pv", type=Path, required=True, help="PV cell description (TOML)")
         command.add_argument("--limits", type=Path, required=True, help="limits file with the corners")
         command.add_argument("--tables", type=Path, default=Path("build/tables"))
         command.add_argument("--out", type=Path, default=Path("build") / name)
+        if name == "predictions":
+            command.add_argument("figures", nargs="*", metavar="FIGURE",
+                                 help=f"any of {', '.join(PREDICTIONS)}; all when none is given")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
-            print(" ".join(cells.names()))
+            print(" ".join(cells.laid_out() if args.layout else cells.names()))
             return 0
         if args.command == "benches":
             print(" ".join(cells.benches()))
             return 0
+        if args.command == "readback":
+            print_readback(args.out)
+            return 0
+        if args.command == "predictions":
+            unknown = [figure for figure in args.figures if figure not in PREDICTIONS]
+            if unknown:
+                raise ValueError(f"unknown prediction {', '.join(unknown)}, expected any of {', '.join(PREDICTIONS)}")
         corners = config.corners(args.limits)
         design = cells.size(config.pv_cell(args.pv), corners, args.tables)
         if args.command == "views":
@@ -76,7 +104,7 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "phases":
             print_phases(design, corners, args.out)
         elif args.command == "predictions":
-            found = [predictions.injection(design, args.out)]
+            found = [PREDICTIONS[figure](design, args.out / figure) for figure in args.figures or PREDICTIONS]
             print("\n".join(predictions.check(found)))
         else:
             json.dump(report(design), sys.stdout, indent=1)

@@ -111,3 +111,92 @@ def mim_side(capacitance: float, density: float, width_term: float) -> float:
     if not capacitance > 0 or not density > 0:
         raise ValueError(f"capacitance {capacitance}, density {density}")
     return math.sqrt(capacitance / density) - width_term
+
+
+# resistive divider
+
+LOWER, UPPER, DUMMY = "A", "B", "D"
+
+
+def divider_resistance(voltage: float, current: float, scales: list[float]) -> float:
+    """Nominal divider resistance that draws at most current from voltage at every corner.
+
+    Each scale is one corner's resistance over the nominal one, so the lowest sets the value.
+    """
+    if not voltage > 0 or not current > 0:
+        raise ValueError(f"divider at {voltage} V and {current} A")
+    if not scales or not all(math.isfinite(scale) and scale > 0 for scale in scales):
+        raise ValueError(f"corner scales {scales}")
+    return voltage / (current * min(scales))
+
+
+def divider_sigma(k: float, voltage: float, coefficient: float, area: float) -> float:
+    """Standard deviation in V of the tap of a divider whose legs share one unit.
+
+    Each unit body varies by coefficient/sqrt(w l), so a leg of body area A varies by
+    coefficient/sqrt(A); with the legs at k and 1 - k of the area the tap varies by
+    voltage * coefficient * sqrt(k (1 - k) / area).
+    """
+    if not 0 < k < 1 or not voltage > 0 or not coefficient > 0 or not area > 0:
+        raise ValueError(f"k {k}, {voltage} V, coefficient {coefficient} um, area {area} um2")
+    return voltage * coefficient * math.sqrt(k * (1 - k) / area)
+
+
+def divider_area(k: float, voltage: float, coefficient: float, allocation: float) -> float:
+    """Body area in um2 that keeps three sigma of the tap within allocation volts."""
+    if not 0 < k < 1 or not voltage > 0 or not coefficient > 0 or not allocation > 0:
+        raise ValueError(f"k {k}, {voltage} V, coefficient {coefficient} um, allocation {allocation} V")
+    return k * (1 - k) * (3 * voltage * coefficient / allocation) ** 2
+
+
+def unit_counts(k: float, tolerance: float, max_units: int, least_units: int = 1) -> tuple[int, int]:
+    """Units of the lower and the upper leg, lower/(lower + upper) within tolerance of k.
+
+    The fraction with the fewest units is taken (k = 2/3 gives 2 and 1, k = 0.76 gives 19
+    and 6). A k that is not a small fraction is approximated by the first fraction that
+    comes within tolerance, and it fails if none does with max_units or fewer. The fraction
+    is then repeated until there are at least least_units units and at most one leg is odd,
+    because a mirror-symmetric row cannot place two odd legs.
+    """
+    if not (isinstance(max_units, int) and isinstance(least_units, int)) or max_units < 2:
+        raise ValueError(f"unit bounds {least_units} to {max_units}")
+    if not (math.isfinite(k) and 0 < k < 1):
+        raise ValueError(f"divider ratio {k} is not between 0 and 1")
+    if not tolerance > 0:
+        raise ValueError(f"ratio tolerance {tolerance}")
+    for total in range(2, max_units + 1):
+        lower = round(k * total)
+        if 0 < lower < total and abs(lower / total - k) <= tolerance:
+            break
+    else:
+        raise ValueError(f"no divider of {max_units} units or fewer is within {tolerance:.3g} of k = {k}")
+
+    upper = total - lower
+    repeat = max(1, math.ceil(least_units / total))
+    if lower % 2 and upper % 2 and repeat % 2:
+        repeat += 1
+    if repeat * total > max_units:
+        raise ValueError(f"k = {k} as {lower}/{total} repeated to {least_units} units or more "
+                         f"needs {repeat * total} units, more than {max_units}")
+    return repeat * lower, repeat * upper
+
+
+def centroid_row(lower: int, upper: int) -> tuple[str, ...]:
+    """Mirror-symmetric row of LOWER and UPPER units with a DUMMY at each end.
+
+    Both legs then share the row's centre as their centroid. Each half is interleaved
+    evenly, outward from the centre, and the odd leg (if any) takes the middle unit.
+    """
+    if not (isinstance(lower, int) and isinstance(upper, int)) or lower < 1 or upper < 1:
+        raise ValueError(f"legs of {lower} and {upper} units")
+    if lower % 2 and upper % 2:
+        raise ValueError(f"legs of {lower} and {upper} units are both odd and have no common centroid")
+    half = (lower + upper) // 2
+    lower_half = lower // 2
+    outward = []
+    for position in range(half):
+        before = math.floor(position * lower_half / half + 0.5)
+        after = math.floor((position + 1) * lower_half / half + 0.5)
+        outward.append(LOWER if after > before else UPPER)
+    middle = [LOWER] if lower % 2 else [UPPER] if upper % 2 else []
+    return (DUMMY, *reversed(outward), *middle, *outward, DUMMY)

@@ -3,15 +3,18 @@
 from __future__ import annotations
 
 import math
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 from novum import benches
-from novum.cells import focv_bias, focv_sample_hold
+from novum.cells import focv_bias, focv_divider, focv_sample_hold
 from novum.config import Corner
 from novum.kits import kit
+from novum.netlist import netlist
 from novum.sizing import Design
 from novum.spice import SpiceError, measured
+from novum.xschem import write_hierarchy
 
 TOLERANCE = 0.2
 
@@ -116,3 +119,57 @@ def injection(design: Design, folder: Path) -> Prediction:
     simulated = injection_step(design, devices.corner, INJECTION_LEVEL, Path(folder))
     return Prediction(f"injection step at {INJECTION_CORNER}, VIN {INJECTION_LEVEL:g} V", "mV",
                       charge / hold * 1e3, simulated)
+
+
+# divider current
+
+DIVIDER_CORNER = "tt"
+XSCHEMRC = Path(__file__).resolve().parents[1] / "xschem" / "xschemrc"
+
+
+def divider_current_deck(netlist: str, where: Corner, voltage: float) -> str:
+    """Operating point of the netlisted focv_divider with VPV at voltage."""
+    return "\n".join([
+        f"* current of focv_divider at {where.name}, {where.temp:g} C, VPV = {voltage:g} V",
+        *kit.model_lines(where.process, where.res, where.cap),
+        f".temp {where.temp:g}",
+        netlist,
+        f"vpv VPV 0 {voltage:g}",
+        f"xdivider VPV VMPP 0 {focv_divider.NAME}",
+        ".control",
+        "op",
+        "let current_na = -i(vpv) * 1e9",
+        "print current_na",
+        "quit 0", ".endc", ".end", ""])
+
+
+def divider_current(design: Design, folder: Path) -> Prediction:
+    """Voc over the divider's resistance from the kit's model terms, against the VPV current in ngspice.
+
+    The divider is written by the xschem writer and netlisted by xschem, so the simulated
+    current is that of the schematic.
+    """
+    devices = next((d for d in design.corners if d.corner.name == DIVIDER_CORNER), None)
+    if devices is None:
+        raise PredictionError(f"no corner {DIVIDER_CORNER} for the divider current")
+    where, voltage = devices.corner, design.pv.voc
+    sizes = design.sizes[focv_divider.NAME]
+    resistance = (sizes.lower + sizes.upper) * kit.resistance(
+        focv_divider.UNIT_W, sizes.unit_l, where.res, coefficients=False, process=where.process)
+
+    folder = Path(folder)
+    schematics = folder / "xschem"
+    schematics.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(XSCHEMRC, schematics / "xschemrc")
+    write_hierarchy(focv_divider.build(design), schematics)
+    text = netlist(schematics / f"{focv_divider.NAME}.sch", folder / "netlist").read_text()
+
+    output = kit.ngspice(divider_current_deck(text, where, voltage), folder, f"divider_{where.name}")
+    try:
+        simulated = measured(output, ["current_na"]).get("current_na")
+    except SpiceError as error:
+        raise PredictionError(str(error)) from error
+    if simulated is None:
+        raise PredictionError(f"no divider current at {where.name}")
+    return Prediction(f"divider current at {where.name}, VPV {voltage:g} V", "nA",
+                      voltage / resistance * 1e9, simulated)

@@ -44,4 +44,4 @@ def test_missing_tables_fail(tmp_path):
 
 def test_every_cell_is_signed_off():
     signoff = tomllib.loads((LIMITS.parent / "focv_asi.toml").read_text())
-    assert sorted(signoff["library"]["cells"]) == sorted(cells.names())
+    assert sorted(signoff["library"]["cells"]) == sorted(cells.laid_out())

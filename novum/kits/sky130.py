@@ -283,6 +283,12 @@ def resistance(width: float, length: float, corner: str = "nom", temp: float = 2
     return unit.value(temp if coefficients else None)
 
 
+def resistor_mismatch(process: str = "tt") -> float:
+    """Mismatch coefficient of the res_xhigh_po body in um, its relative sigma times sqrt(w l)."""
+    values = scope("nom", process, {})
+    return values.value(f"sw_mm_{model_name(RESISTOR)}") * values.value("mismatch_factor")
+
+
 def unit_length(target: float, width: float, temp: float | None = None) -> float:
     """Length in um of a nominal unit of the given resistance in ohm.
 
@@ -325,31 +331,33 @@ def mim_terms(corner: str = "nom") -> tuple[float, float]:
 
 # read-back
 
+# the short unit puts the heads at about 5 % of its value, so a lost head shows
 READBACK = (
     (RESISTOR_NARROW, 0.35, 70.0),
     (RESISTOR_WIDE, 1.41, 20.0),
+    (RESISTOR_WIDE, 1.41, 2.0),
     (CAPACITOR, 20.0, 20.0),
 )
 
 
-def readback(folder: Path, temp: float = 27.0) -> list[tuple[str, float, float]]:
-    """Computed against simulated values of the read-back devices at tt."""
-    lines = [f"* kit read-back of {RESISTOR} and {CAPACITOR} at tt, {temp} C",
-             *model_lines("tt"), f".temp {temp}"]
+def readback(folder: Path, temp: float = 27.0, level: str = "nom") -> list[tuple[str, float, float]]:
+    """Computed against simulated values of the read-back devices at tt, with res and cap at level."""
+    lines = [f"* kit read-back of {RESISTOR} and {CAPACITOR} at tt, {temp} C, res and cap {level}",
+             *model_lines("tt", level, level), f".temp {temp}"]
     control = ["op"]
     rows = []
     for index, (model, width, length) in enumerate(READBACK):
         if model.startswith("res"):
             lines += [f"v{index} n{index} 0 0.1", f"x{index} n{index} 0 0 {PREFIX}{model} l={length}"]
             control.append(f"let value{index} = -0.1/v{index}#branch")
-            rows.append((f"{model} {width}x{length}", resistance(width, length, coefficients=False)))
+            rows.append((f"{model} {width}x{length}", resistance(width, length, level, coefficients=False)))
         else:
             lines += [f"x{index} n{index} 0 {PREFIX}{model} w={width} l={length}", f"v{index} n{index} 0 0"]
             control.append(f"let value{index} = @c.x{index}.c1[capacitance]")
-            rows.append((f"{model} {width}x{length}", mim_capacitance(width, length)))
+            rows.append((f"{model} {width}x{length}", mim_capacitance(width, length, level)))
     control += [f"print value{index}" for index in range(len(READBACK))]
     deck = "\n".join(lines + [".control", *control, "quit 0", ".endc", ".end", ""])
-    output = ngspice(deck, folder, "kit_readback")
+    output = ngspice(deck, folder, f"kit_readback_{level}")
     return [(name, computed, spice.printed(output, f"value{index}"))
             for index, (name, computed) in enumerate(rows)]
 
