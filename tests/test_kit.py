@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from novum import cli
 from novum.kits import kit
 from novum.spice import Scope, SpiceError
 
@@ -56,10 +57,77 @@ def test_unit_length_round_trip():
         kit.unit_length(10.0, 1.41)
 
 
-def test_readback_against_ngspice(tmp_path):
-    rows = kit.readback(tmp_path)
+@pytest.fixture(scope="module")
+def readback(tmp_path_factory):
+    return {level: kit.readback(tmp_path_factory.mktemp(f"readback_{level}"), level=level) for level in kit.LEVELS}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("level", kit.LEVELS)
+def test_readback_against_ngspice(readback, level):
+    rows = readback[level]
     assert [name.split()[0] for name, *_ in rows] == [model for model, *_ in kit.READBACK]
     kit.check_readback(rows)
+
+
+@pytest.mark.slow
+def test_simulated_levels_are_in_order(readback):
+    # high above nom above low for every device, so a swapped include shows
+    for index in range(len(kit.READBACK)):
+        low, nom, high = (readback[level][index][2] for level in ("low", "nom", "high"))
+        assert low < nom < high
+
+
+def wrong_resistances(width, length, level):
+    """Values of a resistor computed with one term wrong each."""
+    unit = kit.resistor(width, length, level)
+    body = next(r for name, r, *_ in unit.parts if name == "rbody")
+    swapped = 2 * width - unit.effective_width
+    return {
+        "sheet resistance only": unit.sheet * length / width,
+        "width term of the wrong sign": body * unit.effective_width / swapped + 2 * unit.rhead,
+        "body twice": 2 * body + 2 * unit.rhead,
+        "body half": body / 2 + 2 * unit.rhead,
+        "one head": body + unit.rhead,
+    }
+
+
+def wrong_capacitances(width, length, level):
+    density, width_term = kit.mim_terms(level)
+    return {
+        "width term of the wrong sign": density * (width - width_term) * (length - width_term),
+        "density twice": 2 * density * (width + width_term) * (length + width_term),
+        "density half": density * (width + width_term) * (length + width_term) / 2,
+    }
+
+
+def test_wrong_terms_are_not_the_kit_values():
+    # the same values as the computed ones, before any ngspice run
+    for level in kit.LEVELS:
+        for name, value in wrong_resistances(1.41, 20.0, level).items():
+            assert value != pytest.approx(kit.resistance(1.41, 20.0, level, coefficients=False), rel=1e-3, abs=0), name
+        for name, value in wrong_capacitances(20.0, 20.0, level).items():
+            assert value != pytest.approx(kit.mim_capacitance(20.0, 20.0, level), rel=1e-3, abs=0), name
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("level", kit.LEVELS)
+def test_readback_fails_a_wrong_term(readback, level):
+    """Every wrong term fails the read-back, except a lost head on the long units.
+
+    The heads are 0.04 % of the 0.35 x 70 unit and 0.46 % of the 1.41 x 20 unit, inside the 1 %
+    tolerance, so only the 1.41 x 2 unit shows one.
+    """
+    for (model, width, length), (name, _, simulated) in zip(kit.READBACK, readback[level]):
+        if model == kit.CAPACITOR:
+            wrong = wrong_capacitances(width, length, level)
+        else:
+            wrong = wrong_resistances(width, length, level)
+            if length > 2.0:
+                wrong.pop("one head")
+        for term, value in wrong.items():
+            with pytest.raises(kit.KitError):
+                kit.check_readback([(f"{name} {term}", value, simulated)])
 
 
 @pytest.mark.parametrize("computed", [1.0101, 0.9899])
@@ -78,6 +146,42 @@ def test_readback_inside_tolerance_passes(computed):
 def test_readback_without_rows_fails():
     with pytest.raises(kit.KitError):
         kit.check_readback([])
+
+
+def printed_values(values):
+    return "".join(f"value{index} = {value}\n" for index, value in enumerate(values))
+
+
+def computed_values(level="nom"):
+    return [kit.mim_capacitance(w, l, level) if model == kit.CAPACITOR else kit.resistance(w, l, level, coefficients=False)
+            for model, w, l in kit.READBACK]
+
+
+def test_readback_command_passes_on_matching_output(monkeypatch, tmp_path, capsys):
+    outputs = {f"kit_readback_{level}": printed_values(computed_values(level)) for level in kit.LEVELS}
+    monkeypatch.setattr(kit, "ngspice", lambda deck, folder, stem: outputs[stem])
+    assert cli.main(["readback", "--out", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.count("+0.0000%") == len(kit.LEVELS) * len(kit.READBACK)
+
+
+@pytest.mark.parametrize("change", ["empty", "missing", "nan", "garbled", "doubled", "negative"])
+def test_readback_command_fails_on_missing_or_wrong_output(monkeypatch, tmp_path, capsys, change):
+    values = computed_values()
+    if change == "empty":
+        output = ""
+    elif change == "missing":
+        output = printed_values(values[:-1])
+    else:
+        values[-1] = {"nan": "nan", "garbled": "8.1x", "doubled": 2 * values[-1], "negative": -values[-1]}[change]
+        output = printed_values(values)
+    monkeypatch.setattr(kit, "ngspice", lambda deck, folder, stem: output)
+    assert cli.main(["readback", "--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("novum:")
+
+
+def test_readback_command_without_the_kit_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert cli.main(["readback", "--out", str(tmp_path)]) == 1
 
 
 def test_unset_pdk_root_fails(monkeypatch):

@@ -1,4 +1,4 @@
-"""focv_divider: res_xhigh_po_1p41 units from VPV to VSS with the tap VMPP at k·VPV."""
+"""focv_divider: a chain of resistor units from VPV to VSS with the tap VMPP at k·VPV."""
 
 from __future__ import annotations
 
@@ -64,7 +64,7 @@ def size(design: Design) -> None:
     area = eq.divider_area(k, voltage, coefficient, MISMATCH)
     length = max(kit.unit_length(resistance, UNIT_W), area / UNIT_W)
 
-    # unit pattern; the pattern may take RATIO of the 1.0 mV divider-ratio allocation
+    # unit pattern within its share of the ratio allocation
     try:
         lower, upper = eq.unit_counts(k, RATIO / voltage, MAX_UNITS, math.ceil(length / MAX_UNIT_L))
         row = eq.centroid_row(lower, upper)
@@ -121,7 +121,7 @@ def build(design: Design) -> Cell:
         placed[unit] += 1
         index = placed[unit]
         if unit == eq.DUMMY:
-            # dummies carry no current: both ends on VSS, so their bodies sit at the substrate
+            # dummies have both ends on VSS and carry no current
             cell.add(f"RD{index}", UNIT, l=sizes.unit_l, r0="VSS", r1="VSS", sub="VSS")
         else:
             prefix, nets = legs[unit]

@@ -20,8 +20,9 @@ signs off with `signoff run signoff/focv_asi.toml`.
 
 The package's own commands take the PV cell and the limits file as arguments, for example
 `python3 -m novum sizes --pv pv/asi.toml --limits signoff/focv_asi.limits.toml`, which
-prints every size with the figures that set it. `phases` prints the phase-order margins
-and `predictions` compares the sizing's figures with ngspice.
+prints every size with the figures that set it. `phases` prints the phase-order margins,
+`predictions` compares the sizing's figures with ngspice, and `readback` compares the kit's
+resistor and MIM values with ngspice at each resistor and capacitor level.
 
 ## Tools
 
