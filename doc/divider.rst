@@ -155,6 +155,11 @@ test_tap_and_current_of_the_bench in tests/test_divider.py, gave:
      - +69.5
      - 367.74
 
+The same deck with VPV at 1.25 V at each corner of the limits file
+(test_tap_and_current_at_the_top_of_the_range_at_every_corner, asi) gave a tap error of
++91.8 uV at every corner and currents of 383.1 nA at tt, sf and fs, 333.1 nA at ss and
+450.7 nA at ff.
+
 The divider-current prediction (``python3 -m novum predictions ... divider_current``) compares
 Voc over the divider resistance from the kit's model terms with the VPV current of the netlisted
 schematic at tt. For asi it gave 367.6 nA predicted against 367.8 nA simulated, an error below
@@ -250,6 +255,6 @@ also rise from low to nom to high for every device.
 Limits of the present cell
 --------------------------
 
-The tap error and the current are simulated at tt only. The voltage and substrate
-coefficients were not simulated at 1.25 V or at the other corners, and the mismatch figure is
-the sizing's estimate, as the 300-sample run has not been made.
+The tap error is simulated for csi at tt and 1.2 V only. It is 92 uV of the 100 uV that the
+testbench allows at 1.25 V, so little room is left for the voltage and substrate coefficients.
+The mismatch figure is the sizing's estimate, because the 300-sample run has not been made.

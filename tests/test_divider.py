@@ -305,6 +305,24 @@ def test_tap_and_current_of_the_bench(k, tmp_path):
     assert found["current_na"] == pytest.approx(design.pv.voc / (units * unit_by_hand(sizes.unit_l)) * 1e9, rel=1e-3)
 
 
+@pytest.mark.slow
+def test_tap_and_current_at_the_top_of_the_range_at_every_corner(tmp_path):
+    # the simulated body has no temperature coefficients, so ff shows 0.85 of nominal, not the sizing's 0.77
+    design = divider_design(ASI_K)
+    sizes, figures = design.sizes[focv_divider.NAME], design.figures[focv_divider.NAME]
+    text = bench_netlist(design, tmp_path).replace(".param vpv=1.2", ".param vpv=1.25")
+    assert ".param vpv=1.25" in text
+    units = sizes.lower + sizes.upper
+    for corner in CORNERS:
+        deck = "\n".join([f"* tb_divider at {corner.name}, VPV 1.25 V",
+                          *kit.model_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}", text])
+        output = kit.ngspice(deck, tmp_path, f"divider_{corner.name}")
+        assert abs(printed(output, "tap_error_uv")) <= abs(figures["ratio_error_ppm"]) * 1.25 + 100.0
+        unit = kit.resistance(focv_divider.UNIT_W, sizes.unit_l, corner.res, coefficients=False)
+        assert printed(output, "current_na") == pytest.approx(1.25 / (units * unit) * 1e9, rel=1e-3)
+        assert printed(output, "current_na") < 500.0
+
+
 def test_bench_input_is_the_pv_voc(asi_result, tmp_path):
     text = bench_netlist(asi_result, tmp_path)
     assert parse_netlist(text).top.elements["VPV"].model == "{vpv}"
