@@ -7,14 +7,14 @@ BENCHES := $(shell $(PYTHON) -m novum benches)
 
 .PHONY: all views netlists gds test signoff results clean commit-views
 
-all: netlists gds spot-check
+all: tables netlists gds spot-check
 
 include mk/tables.mk
 include mk/layout.mk
 
 views: $(VIEWS)/sizes.json
 
-$(VIEWS)/sizes.json: $(TABLE_FILES) $(wildcard novum/*.py novum/*/*.py) $(PV) $(LIMITS) xschem/xschemrc
+$(VIEWS)/sizes.json: $(TABLE_SIZING_FILES) $(wildcard novum/*.py novum/*/*.py) $(PV) $(LIMITS) xschem/xschemrc
 	@test -n "$(CELLS)" || { echo "no cells from python3 -m novum cells"; exit 1; }
 	@mkdir -p $(VIEWS)
 	$(PYTHON) -m novum views --pv $(PV) --limits $(LIMITS) --tables $(TABLE_DIR) --out $(VIEWS) \

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,6 +52,20 @@ def corners(path: Path) -> list[Corner]:
     if not found or len({c.name for c in found}) != len(found):
         raise ConfigError(f"{path}: no corners or repeated corner names")
     return found
+
+
+def temperatures(path: Path) -> list[float]:
+    """Every temperature that the limits file names, in a corner or in a spec's sweep, rising."""
+    found = {c.temp for c in corners(path)}
+    try:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            swept = spec.get("at", {}).get("temp", [])
+            found.update(float(t) for t in (swept if isinstance(swept, list) else [swept]))
+    except (AttributeError, TypeError, ValueError) as error:
+        raise ConfigError(f"cannot read the spec temperatures of {path}: {error}") from error
+    if not all(math.isfinite(t) for t in found):
+        raise ConfigError(f"{path}: temperatures {sorted(found)} are not all finite")
+    return sorted(found)
 
 
 def corner(name: str, path: Path) -> Corner:

@@ -4,23 +4,31 @@ Values are interpolated multilinearly in log L, log W, VGS and VDS, W being
 the width of one finger. A quantity that is positive over the cell is
 interpolated in its logarithm, which follows the exponential weak-inversion
 current between VGS steps far better than a straight line. A point outside
-any axis is refused. The errors of the interpolation between lengths and
-between widths are given in novum.tables.
+any axis is refused.
 """
 
 from __future__ import annotations
 
 import bisect
 import math
+import re
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from novum.kits import kit
+
 QUANTITIES = ("ID", "GM", "GDS", "CGG", "VTH", "GMB")
 AXES = ("L", "W", "VGS", "VDS")
-METADATA = ("device", "corner", "process")
+METADATA = ("device", "process")
+
+UNITS = {"ID": "A", "GM": "S", "GDS": "S", "CGG": "F", "VTH": "V", "GMB": "S",
+         "L": "um", "W": "um", "VGS": "V", "VDS": "V", "VSB": "V", "temp": "C"}
+
+# the temperature is written as :g writes it, so every table has exactly one name
+NAME = re.compile(r"(?P<device>.+)_(?P<process>[^_]+)_(?P<temp>-?[0-9]+(?:\.[0-9]+)?)C")
 
 
 class TableError(ValueError):
@@ -31,7 +39,6 @@ class TableError(ValueError):
 class Table:
     path: Path
     device: str
-    corner: str
     process: str
     temp: float
     L: np.ndarray
@@ -59,6 +66,22 @@ class Table:
         if np.all(values > 0):
             return float(np.exp(np.sum(factors * np.log(values))))
         return float(np.sum(factors * values))
+
+    def at_width(self, width: float) -> dict[str, np.ndarray]:
+        """The arrays of one table finger width as a pygmid-style lookup holds them.
+
+        Each quantity is over (L, VGS, VDS, VSB), VSB being the one point 0 V, W is the
+        finger width, and the threshold is VT.
+        """
+        matches = np.flatnonzero(np.isclose(self.W, width, rtol=0, atol=1e-9))
+        if len(matches) != 1:
+            raise TableError(f"{self.path} has no finger width {width:g} um (W {self.W.tolist()})")
+        index = int(matches[0])
+        arrays = {"L": self.L.copy(), "VGS": self.VGS.copy(), "VDS": self.VDS.copy(), "VSB": np.zeros(1),
+                  "W": np.array(self.W[index])}
+        for key in QUANTITIES:
+            arrays["VT" if key == "VTH" else key] = self.data[key][:, index, :, :, None].copy()
+        return arrays
 
     def sizing(self, gm_id: float, L: float, W: float, VDS: float) -> tuple[float, float]:
         """VGS and ID/W (A/um) at a given gm/ID.
@@ -107,6 +130,57 @@ def bracket(name: str, axis: np.ndarray, x: float, logarithmic: bool = False):
     return [(index, 1.0 - fraction), (index + 1, fraction)]
 
 
+def table_stem(device: str, process: str, temp: float) -> str:
+    """File stem of the table of a device at a process corner and temperature, such as nfet_01v8_ss_-20C."""
+    if device not in kit.MODEL_LENGTH:
+        raise TableError(f"no tables of {device}; the devices are {', '.join(kit.MODEL_LENGTH)}")
+    if process not in kit.PROCESSES:
+        raise TableError(f"unknown process {process}, expected one of {', '.join(kit.PROCESSES)}")
+    stem = f"{device}_{process}_{float(temp) + 0.0:g}C"
+    if not NAME.fullmatch(stem):
+        raise TableError(f"temperature {temp} C cannot be written in a table name")
+    return stem
+
+
+def parse_stem(stem: str) -> tuple[str, str, float]:
+    """Device, process and temperature of a table stem; a stem other than the one table_stem writes fails."""
+    match = NAME.fullmatch(stem)
+    try:
+        if not match:
+            raise TableError("no DEVICE_PROCESS_TEMPC pattern")
+        device, process, temp = match.group("device"), match.group("process"), float(match.group("temp"))
+        if table_stem(device, process, temp) != stem:
+            raise TableError(f"the temperature is written {table_stem(device, process, temp)}")
+    except TableError as error:
+        raise TableError(f"{stem!r} is not a table name DEVICE_PROCESS_TEMPC such as nfet_01v8_ss_-20C: "
+                         f"{error}") from None
+    return device, process, temp
+
+
+def find(folder: Path | str, device: str, process: str, temp: float) -> Table:
+    """The table of a device at a process corner and temperature in folder; fails if it is missing or holds another."""
+    folder = Path(folder)
+    path = folder / f"{table_stem(device, process, temp)}.npz"
+    if not path.is_file():
+        found = []
+        for other in sorted(folder.glob(f"{device}_*.npz")):
+            try:
+                found.append(parse_stem(other.stem))
+            except TableError:
+                pass
+        temps = sorted(t for d, p, t in found if (d, p) == (device, process))
+        if temps:
+            there = f"the {process} tables of {device} there are at {', '.join(f'{t:g}' for t in temps)} C"
+        else:
+            there = f"there is no {process} table of {device} there"
+        raise TableError(f"no table of {device} at {process}, {temp:g} C: {path} not found; {there}")
+    table = load(path)
+    if (table.device, table.process, table.temp) != (device, process, float(temp)):
+        raise TableError(f"{path} holds {table.device} at {table.process}, {table.temp:g} C, "
+                         f"expected {device} at {process}, {temp:g} C")
+    return table
+
+
 def load(path: Path | str) -> Table:
     path = Path(path)
     if not path.is_file():
@@ -134,6 +208,8 @@ def load(path: Path | str) -> Table:
         if values.shape != shape or not np.all(np.isfinite(values)):
             raise TableError(f"{path}: {key} has shape {values.shape}, expected {shape} finite values")
         data[key] = values
+    if "axes" in content and tuple(str(a) for a in np.atleast_1d(content["axes"])) != AXES:
+        raise TableError(f"{path}: arrays over {content['axes']}, expected {AXES}")
     temp = float(content["temp"])
     if not math.isfinite(temp):
         raise TableError(f"{path}: temperature {temp} is not valid")

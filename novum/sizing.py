@@ -13,7 +13,7 @@ from pathlib import Path
 from novum.circuit import MOS
 from novum.config import Corner, PVCell
 from novum.equations import thermal_voltage
-from novum.lookup import Table, load
+from novum.lookup import Table, find
 
 # drain voltage at which switches are taken from the tables
 SWITCH_VDS = 0.05
@@ -27,7 +27,7 @@ class SizingError(ValueError):
 
 
 class Devices:
-    """Tables of one corner, by device name."""
+    """Tables of one limits-file corner by device name, each at the corner's process and temperature."""
 
     def __init__(self, corner: Corner, folder: Path):
         self.corner = corner
@@ -36,7 +36,7 @@ class Devices:
 
     def __getitem__(self, device: str) -> Table:
         if device not in self.tables:
-            self.tables[device] = load(self.folder / f"{device}_{self.corner.name}.npz")
+            self.tables[device] = find(self.folder, device, self.corner.process, self.corner.temp)
         return self.tables[device]
 
     def vgs(self, device: str, current_density: float, length: float, width: float,

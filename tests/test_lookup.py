@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from novum.lookup import TableError, load
+from novum.config import Corner
+from novum.lookup import TableError, find, load, parse_stem, table_stem
+from novum.sizing import Devices
 
 UT = 0.025
 N = 1.3
@@ -31,8 +33,8 @@ def arrays(**override):
         "ID": current(length, width, vgs, vds), "GM": transconductance(length, width, vgs, vds),
         "GDS": 0.1 * current(length, width, vgs, vds), "CGG": 1e-15 * width * length * (1 + vgs),
         "VTH": 0.4 + 0 * vgs, "GMB": 0.3 * transconductance(length, width, vgs, vds),
-        "L": LENGTHS, "W": WIDTHS, "VGS": VGS, "VDS": VDS, "device": np.array("nfet_01v8_lvt"),
-        "corner": np.array("tt"), "process": np.array("tt"), "temp": np.array(27.0),
+        "L": LENGTHS, "W": WIDTHS, "VGS": VGS, "VDS": VDS, "axes": np.array(["L", "W", "VGS", "VDS"]),
+        "device": np.array("nfet_01v8_lvt"), "process": np.array("tt"), "temp": np.array(27.0),
     }
     content.update(override)
     return {k: v for k, v in content.items() if v is not None}
@@ -40,13 +42,13 @@ def arrays(**override):
 
 @pytest.fixture
 def table(tmp_path):
-    path = tmp_path / "nfet_01v8_lvt_tt.npz"
+    path = tmp_path / "nfet_01v8_lvt_tt_27C.npz"
     np.savez(path, **arrays())
     return load(path)
 
 
 def test_metadata(table):
-    assert (table.device, table.corner, table.process, table.temp) == ("nfet_01v8_lvt", "tt", "tt", 27.0)
+    assert (table.device, table.process, table.temp) == ("nfet_01v8_lvt", "tt", 27.0)
     assert list(table.W) == [0.42, 1.0, 5.0]
 
 
@@ -136,7 +138,74 @@ def test_sizing_skips_leakage_bump(tmp_path):
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(TableError, match="not found"):
-        load(tmp_path / "nfet_01v8_tt.npz")
+        load(tmp_path / "nfet_01v8_tt_27C.npz")
+
+
+@pytest.mark.parametrize("stem, parts", [("nfet_01v8_tt_27C", ("nfet_01v8", "tt", 27.0)),
+                                         ("nfet_01v8_lvt_ss_-20C", ("nfet_01v8_lvt", "ss", -20.0)),
+                                         ("pfet_01v8_lvt_fs_70C", ("pfet_01v8_lvt", "fs", 70.0)),
+                                         ("pfet_01v8_sf_0C", ("pfet_01v8", "sf", 0.0))])
+def test_table_names(stem, parts):
+    assert parse_stem(stem) == parts
+    assert table_stem(*parts) == stem
+
+
+@pytest.mark.parametrize("stem", ["nfet_01v8_tt", "nfet_01v8_tt_27", "nfet_01v8_27C", "nfet_01v8_27C_tt",
+                                  "nfet_01v8_xx_27C", "nfet_01v8_TT_27C", "nokit_tt_27C", "nfet_01v8_tt_27.0C",
+                                  "nfet_01v8_tt_027C", "nfet_01v8_tt_+27C", "nfet_01v8_tt_27c", "nfet_01v8_tt_-0C",
+                                  "nfet_01v8_tt_27C.npz", "_tt_27C", ""])
+def test_garbled_table_name_fails(stem):
+    with pytest.raises(TableError, match="not a table name DEVICE_PROCESS_TEMPC"):
+        parse_stem(stem)
+
+
+def test_table_name_of_unknown_device_or_process_fails():
+    with pytest.raises(TableError, match="devices are"):
+        table_stem("nokit_01v8", "tt", 27.0)
+    with pytest.raises(TableError, match="unknown process"):
+        table_stem("nfet_01v8", "typical", 27.0)
+
+
+@pytest.fixture
+def folder(tmp_path):
+    """nfet_01v8_lvt at tt, -20 and 27 C, and at ss, 27 C."""
+    for process, temp in (("tt", -20.0), ("tt", 27.0), ("ss", 27.0)):
+        np.savez(tmp_path / f"{table_stem('nfet_01v8_lvt', process, temp)}.npz",
+                 **arrays(process=np.array(process), temp=np.array(temp)))
+    return tmp_path
+
+
+def test_find_by_process_and_temperature(folder):
+    table = find(folder, "nfet_01v8_lvt", "tt", -20.0)
+    assert (table.process, table.temp, table.path.name) == ("tt", -20.0, "nfet_01v8_lvt_tt_-20C.npz")
+
+
+def test_missing_temperature_fails_with_the_temperatures_there(folder):
+    with pytest.raises(TableError, match=r"no table of nfet_01v8_lvt at tt, 70 C: .*nfet_01v8_lvt_tt_70C.npz not "
+                                         r"found; the tt tables of nfet_01v8_lvt there are at -20, 27 C"):
+        find(folder, "nfet_01v8_lvt", "tt", 70.0)
+
+
+def test_missing_corner_fails(folder):
+    with pytest.raises(TableError, match="no table of nfet_01v8_lvt at ff, 27 C: .* not found; there is no ff "
+                                         "table of nfet_01v8_lvt there"):
+        find(folder, "nfet_01v8_lvt", "ff", 27.0)
+    with pytest.raises(TableError, match="no ff table"):
+        Devices(Corner("ff", "ff", 1.25, 27.0), folder)["nfet_01v8_lvt"]
+
+
+def test_sizing_corner_at_a_temperature_without_tables_fails(folder):
+    """A limits-file corner takes the table of its process at its own temperature, never a neighbour's."""
+    devices = Devices(Corner("cold", "tt", 1.2, 0.0), folder)
+    with pytest.raises(TableError, match="tt, 0 C: .* not found; the tt tables .* are at -20, 27 C"):
+        devices["nfet_01v8_lvt"]
+    assert Devices(Corner("ss", "tt", 1.15, -20.0), folder)["nfet_01v8_lvt"].temp == -20.0
+
+
+def test_table_under_another_name_fails(folder):
+    (folder / "nfet_01v8_lvt_tt_-20C.npz").rename(folder / "nfet_01v8_lvt_tt_70C.npz")
+    with pytest.raises(TableError, match="holds nfet_01v8_lvt at tt, -20 C, expected nfet_01v8_lvt at tt, 70 C"):
+        find(folder, "nfet_01v8_lvt", "tt", 70.0)
 
 
 def test_garbled_table_fails(tmp_path):
@@ -163,6 +232,8 @@ def test_garbled_table_fails(tmp_path):
     {"L": np.array([0.5, 0.5, 2.0])},
     {"W": np.array([0.42, 0.42, 5.0])},
     {"VDS": np.array([0.1, 0.5, 0.5])},
+    {"process": None},
+    {"axes": np.array(["W", "L", "VGS", "VDS"])},
 ])
 def test_broken_table_fails(tmp_path, override):
     path = tmp_path / "broken.npz"
@@ -179,3 +250,20 @@ def test_non_finite_values_fail(tmp_path):
     np.savez(path, **content)
     with pytest.raises(TableError, match="CGG"):
         load(path)
+
+
+def test_arrays_of_one_width_as_pygmid_reads_them(table):
+    arrays = table.at_width(1.0)
+    assert set(arrays) == {"L", "VGS", "VDS", "VSB", "W", "ID", "GM", "GDS", "CGG", "VT", "GMB"}
+    assert float(arrays["W"]) == 1.0 and list(arrays["VSB"]) == [0.0]
+    assert arrays["ID"].shape == (len(table.L), len(table.VGS), len(table.VDS), 1)
+    assert arrays["GM"][2, 3, 1, 0] == table.data["GM"][2, 1, 3, 1]
+    assert arrays["VT"][0, 0, 0, 0] == table.data["VTH"][0, 1, 0, 0]
+    arrays["ID"][0, 0, 0, 0] = -1.0
+    assert table.data["ID"][0, 1, 0, 0] > 0
+
+
+@pytest.mark.parametrize("width", [0.5, 0.42 + 1e-6, 6.0])
+def test_arrays_between_widths_are_refused(table, width):
+    with pytest.raises(TableError, match="no finger width"):
+        table.at_width(width)

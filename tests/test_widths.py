@@ -35,7 +35,7 @@ def table_file(tmp_path, **override) -> Table:
     content = {"ID": 1e-12 * np.exp(vgs / 0.03), "GM": shape, "GDS": shape, "GMB": shape, "VTH": shape,
                "CGG": 1e-15 * (1 + vgs), "L": np.array([0.15, 1.0]), "W": np.array([0.42, 5.0]),
                "VGS": np.array([0.0, 0.025, 0.5]), "VDS": np.array([0.05, 1.0]), "device": np.array("nfet_01v8_lvt"),
-               "corner": np.array("tt"), "process": np.array("tt"), "temp": np.array(27.0)}
+               "process": np.array("tt"), "temp": np.array(27.0)}
     content.update(override)
     path = tmp_path / "table.npz"
     np.savez(path, **content)
