@@ -157,7 +157,8 @@ novum/cells/focv_sample_hold.py and novum/cells/focv_bias.py.
 Between table widths the interpolated ID/W was within 3.6 % of ngspice for nfet_01v8_lvt and
 within 12 % for pfet_01v8_lvt over the five corners (2.1 % and 2.0 % at tt), and gm/ID within
 1.3 %. Between table lengths ID/W was off by up to 45 %, so every length in the sizing is a
-table length. The measurement and its command are described in novum/tables.py.
+table length. The measurement and its command are described in :doc:`tables`, section
+Accuracy.
 
 .. list-table::
    :header-rows: 1

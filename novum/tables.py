@@ -1,5 +1,5 @@
 """gm/ID tables of the SKY130 core devices from batch ngspice DC sweeps, one file per device,
-process corner and temperature; the format is given in the manual's gm/ID tables page."""
+process corner and temperature."""
 
 from __future__ import annotations
 
@@ -242,7 +242,7 @@ SPOT_WIDTHS = (0.42, 1.0, 5.0)
 SPOT = [(1.0, width, 0.5, 0.6) for width in SPOT_WIDTHS]
 
 # a point between table lengths and one between table widths, each with a tolerance
-# that holds the mid-point errors given in doc/tables.rst
+# that holds the measured mid-point errors
 MIDPOINT_DEVICE = kit.NMOS_LVT
 MIDPOINTS = (((0.7, 0.42, 0.5, 0.6), 0.1), ((1.0, 0.65, 0.5, 0.6), 0.02))
 
@@ -250,7 +250,7 @@ WEAK = {"device": kit.NMOS_LVT, "length": 1.0, "width": 5.0, "vgs": 0.0, "vds": 
 
 
 def matching(folder: Path, device: str, entry: Corner) -> Table:
-    """The table of a limits-file corner: that of its process at its temperature."""
+    """The table of a limits-file corner's process at the corner's temperature."""
     return find(folder, device, entry.process, entry.temp)
 
 
@@ -258,7 +258,8 @@ def against_direct(table: Table, points, direct, tolerance: float, misses: list[
     """Report lines of ID and gm at each point; a miss is added to misses."""
     report = []
     for point, measured in zip(points, direct):
-        where = f"{table.device} {table.process} {table.temp:g} C L {point[0]:g} W {point[1]:g} VGS {point[2]:g} VDS {point[3]:g}"
+        where = (f"{table.device} {table.process} {table.temp:g} C "
+                 f"L {point[0]:g} W {point[1]:g} VGS {point[2]:g} VDS {point[3]:g}")
         for key in ("ID", "GM"):
             value = table.value(key, *point)
             try:

@@ -27,7 +27,7 @@ and `predictions` compares the sizing's figures with ngspice.
 
 | tool | use |
 |---|---|
-| Python 3.11 with pip | the package and its tests (`pip install -e ".[test]"` brings NumPy and pytest) |
+| Python 3.11 with pip | the package and its tests (`pip install -e ".[test]"` brings NumPy, Matplotlib and pytest) |
 | make, tclsh, patch | the build, the routing tests, the planted faults |
 | ngspice | tables, testbenches |
 | xschem | schematics and netlists |
