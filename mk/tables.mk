@@ -36,6 +36,8 @@ benchmark:
 	$(MAKE) --no-print-directory -f mk/tables.mk -j$(BENCHMARK_JOBS) TABLE_DIR=$(BENCHMARK_DIR) \
 		LIMITS=$(TABLE_LIMITS) tables > $(BENCHMARK_DIR)/make.log 2>&1 || { cat $(BENCHMARK_DIR)/make.log; exit 1; }; \
 	end=$$(date +%s.%N); \
-	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes'); \
+	commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD || commit="$$commit with changes"; \
 	$(PYTHON) -m novum.tables benchmark --wall $$start $$end --jobs $(BENCHMARK_JOBS) --commit "$$commit" \
-		$(TABLE_STEMS:%=$(BENCHMARK_DIR)/%.log) | tee $(BENCHMARK_DIR)/benchmark.txt
+		$(TABLE_STEMS:%=$(BENCHMARK_DIR)/%.log) > $(BENCHMARK_DIR)/benchmark.txt || exit 1; \
+	cat $(BENCHMARK_DIR)/benchmark.txt
