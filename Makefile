@@ -3,18 +3,20 @@ VIEWS := build/views
 PV := pv/asi.toml
 LIMITS := signoff/focv_asi.limits.toml
 CELLS := $(shell $(PYTHON) -m novum cells)
+LAYOUTS := $(shell $(PYTHON) -m novum cells --layout)
 BENCHES := $(shell $(PYTHON) -m novum benches)
 
 .PHONY: all views netlists gds test predictions signoff results clean commit-views
 
-all: netlists gds spot-check
+all: tables netlists gds spot-check
 
 include mk/tables.mk
+include mk/mismatch.mk
 include mk/layout.mk
 
 views: $(VIEWS)/sizes.json
 
-$(VIEWS)/sizes.json: $(TABLE_FILES) $(wildcard novum/*.py novum/*/*.py) $(PV) $(LIMITS) xschem/xschemrc
+$(VIEWS)/sizes.json: $(TABLE_SIZING_FILES) $(MISMATCH_FILE) $(wildcard novum/*.py novum/*/*.py) $(PV) $(LIMITS) xschem/xschemrc
 	@test -n "$(CELLS)" || { echo "no cells from python3 -m novum cells"; exit 1; }
 	@mkdir -p $(VIEWS)
 	$(PYTHON) -m novum views --pv $(PV) --limits $(LIMITS) --tables $(TABLE_DIR) --out $(VIEWS) \
@@ -25,10 +27,10 @@ netlists: $(patsubst %,build/netlist/%.spice,$(CELLS) $(BENCHES))
 build/netlist/%.spice: $(VIEWS)/sizes.json
 	$(PYTHON) -m novum.netlist --output build/netlist $(VIEWS)/xschem/$*.sch
 
-gds: $(patsubst %,build/gds/%.gds,$(CELLS))
+gds: $(patsubst %,build/gds/%.gds,$(LAYOUTS))
 
-# the tests size the controller, so they need the tables
-test: tables
+# the tests size the controller, so they need the tables and the mismatch coefficients
+test: tables mismatch
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet -e ".[test]"
 	$(PYTHON) -m pytest -q
 

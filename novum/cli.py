@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes | phases | predictions | cells | benches."""
+"""Command line: python3 -m novum views | sizes | phases | predictions | readback | cells | benches."""
 
 from __future__ import annotations
 
@@ -10,6 +10,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from novum import cells, config, phases, predictions
+from novum.kits import kit
 from novum.layout import write_tcl
 from novum.sizing import Design
 from novum.xschem import write_cell
@@ -31,7 +32,8 @@ def views(design: Design, out: Path) -> dict:
         top = module.build(design)
         for cell in [*top.subcells(), top]:
             write_cell(cell, schematics)
-        write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, module.PROBES)
+        if cells.has_layout(module):
+            write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, module.PROBES)
     for module in cells.CELLS:
         module.testbenches(design, schematics)
     shutil.copyfile(ROOT / "xschem" / "xschemrc", schematics / "xschemrc")
@@ -50,11 +52,26 @@ def print_phases(design: Design, corners: list[config.Corner], folder: Path):
         print(f"| {where.name} | " + " | ".join(f"{m.seconds * 1e9:.1f}" for m in steps) + " |")
 
 
+def print_readback(folder: Path):
+    """Computed against simulated kit devices at each resistor and capacitor level, then checked."""
+    rows = []
+    print("| level | device | computed | simulated | difference |")
+    print("|---|---|---|---|---|")
+    for level in kit.LEVELS:
+        for name, computed, simulated in kit.readback(folder, level=level):
+            rows.append((f"{level} {name}", computed, simulated))
+            print(f"| {level} | {name} | {computed:.6g} | {simulated:.6g} | {computed / simulated - 1:+.4%} |")
+    kit.check_readback(rows)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="novum")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("cells", help="the blocks, in sizing order")
+    listing = commands.add_parser("cells", help="the blocks, in sizing order")
+    listing.add_argument("--layout", action="store_true", help="only the blocks with a layout of their own")
     commands.add_parser("benches", help="the testbenches of every block")
+    readback = commands.add_parser("readback", help="kit resistor and MIM terms against ngspice")
+    readback.add_argument("--out", type=Path, default=Path("build") / "readback")
     for name in ("views", "sizes", "phases", "predictions"):
         command = commands.add_parser(name)
         command.add_argument("--pv", type=Path, required=True, help="PV cell description (TOML)")
@@ -67,10 +84,13 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
-            print(" ".join(cells.names()))
+            print(" ".join(cells.laid_out() if args.layout else cells.names()))
             return 0
         if args.command == "benches":
             print(" ".join(cells.benches()))
+            return 0
+        if args.command == "readback":
+            print_readback(args.out)
             return 0
         corners = config.corners(args.limits)
         design = cells.size(config.pv_cell(args.pv), corners, args.tables)

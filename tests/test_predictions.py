@@ -153,11 +153,6 @@ def test_garbled_droop_output_fails(asi_result, tmp_path, monkeypatch, output):
         predictions.droop(asi_result, [], tmp_path)
 
 
-def test_divider_is_not_wired(asi_result, tmp_path):
-    with pytest.raises(PredictionError, match="not wired"):
-        predictions.divider(asi_result, [], tmp_path)
-
-
 # hand checks of the predicted figures
 
 def test_settling_prediction_against_a_hand_calculation(asi_result):

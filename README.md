@@ -20,14 +20,15 @@ signs off with `signoff run signoff/focv_asi.toml`.
 
 The package's own commands take the PV cell and the limits file as arguments, for example
 `python3 -m novum sizes --pv pv/asi.toml --limits signoff/focv_asi.limits.toml`, which
-prints every size with the figures that set it. `phases` prints the phase-order margins
-and `predictions` compares the sizing's figures with ngspice.
+prints every size with the figures that set it. `phases` prints the phase-order margins,
+`predictions` compares the sizing's figures with ngspice, and `readback` compares the kit's
+resistor and MIM values with ngspice at each resistor and capacitor level.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3.11 with pip | the package and its tests (`pip install -e ".[test]"` brings NumPy and pytest) |
+| Python 3.11 with pip | the package and its tests (`pip install -e ".[test]"` brings NumPy, Matplotlib and pytest) |
 | make, tclsh, patch | the build, the routing tests, the planted faults |
 | ngspice | tables, testbenches |
 | xschem | schematics and netlists |
