@@ -12,6 +12,7 @@ from pathlib import Path
 
 from novum.circuit import MOS
 from novum.config import Corner, PVCell
+from novum import equations as eq
 from novum.equations import thermal_voltage
 from novum.lookup import Table, load
 
@@ -164,3 +165,34 @@ def solve_width(width_for, start: float, length: float, tolerance: float = 1e-6)
     while count > 1 and fits(lower := settle(count - 1), count - 1):
         count, width = count - 1, lower
     return MOS(round(round(width / count, 2) * count, 6), length, count)
+
+
+def charge_switch(corners: list[Devices], leaky: Devices, device: str, capacitance: float, k: float,
+                  time: float, on_fraction: float, allocation: float,
+                  settle: float = 0.01) -> tuple[MOS, dict]:
+    """PMOS from VPV to a storage capacitor, wide enough to charge it and long enough to block.
+
+    The gate is at VSS and the n-well at VPV while the switch conducts, so VSG
+    is the corner's VPV and VSD is VPV less the storage voltage. The width at
+    each table length brings the capacitor from 0 V to (1 - settle) k VPV
+    within time at every corner. The shortest length whose switch leaks at
+    most allocation at the leaky corner, with gate and well at VPV and the
+    whole of VPV across, is taken.
+    """
+    lengths = [float(length) for length in corners[0][device].L]
+    tried = {}
+    for length in lengths:
+        def width_for(finger: float) -> float:
+            return max(eq.charge_width(
+                capacitance, (1 - settle) * k * d.corner.vdd, time, on_fraction,
+                lambda v, d=d: d[device].value("ID/W", length, finger, d.corner.vdd, d.corner.vdd - v))
+                for d in corners)
+
+        switch = solve_width(width_for, FINGER_MAX, length)
+        vpv = leaky.corner.vdd
+        leak = leaky[device].value("ID/W", length, finger_width(switch), 0.0, vpv) * switch.w
+        tried[length] = {"w": switch.w, "nf": switch.nf, "leak_na": round(leak * 1e9, 2)}
+        if leak <= allocation:
+            return switch, tried
+    raise SizingError(f"no {device} length charges {capacitance:g} F in {time:g} s and leaks at most "
+                      f"{allocation:g} A at {leaky.corner.name}: {tried}")

@@ -103,10 +103,192 @@ def test_phase_margin_gm():
     assert eq.phase_margin_gm(4e-6, 1e-12, 0.5e-12) == pytest.approx(2.2 * 8e-6, rel=1e-9, abs=0)
 
 
+# offset
+
+PAIR = eq.Matched(avt=5e-3, abeta=0.01, gm_id=25.0)
+MIRROR = eq.Matched(avt=10e-3, abeta=0.02, gm_id=20.0)
+
+
+def test_pair_offset_against_a_hand_calculation():
+    # pair on 100 um2:   (5 mV)^2 / 100 + (0.01 / 25)^2 / 100       = 2.5e-7 + 1.6e-9 V2
+    # mirror on 200 um2: (20 / 25 * 10 mV)^2 / 200 + (0.02 / 25)^2 / 200 = 3.2e-7 + 3.2e-9 V2
+    # sigma = sqrt(5.748e-7) = 0.75816 mV
+    assert eq.pair_offset(PAIR, 100.0, MIRROR, 200.0) == pytest.approx(0.75816e-3, rel=1e-4, abs=0)
+
+
+def test_pair_offset_scales_the_mirror_by_its_gm_over_the_pair_gm():
+    # with the gm/ID swapped the mirror term is (25 / 20 * 10 mV)^2 / 200 = 7.8125e-7 V2, the pair's
+    # current-factor term (0.01 / 20)^2 / 100 = 2.5e-9 and the mirror's (0.02 / 20)^2 / 200 = 5e-9
+    swapped = eq.pair_offset(PAIR._replace(gm_id=20.0), 100.0, MIRROR._replace(gm_id=25.0), 200.0)
+    assert swapped == pytest.approx(math.sqrt(2.5e-7 + 2.5e-9 + 7.8125e-7 + 5e-9), rel=1e-9, abs=0)
+
+
+def test_pair_offset_falls_with_the_root_of_the_area():
+    assert eq.pair_offset(PAIR, 400.0, MIRROR, 800.0) == pytest.approx(
+        eq.pair_offset(PAIR, 100.0, MIRROR, 200.0) / 2, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("arguments", [
+    (PAIR, 0.0, MIRROR, 200.0),
+    (PAIR, 100.0, MIRROR, -1.0),
+    (PAIR._replace(avt=-1e-3), 100.0, MIRROR, 200.0),
+    (PAIR._replace(gm_id=0.0), 100.0, MIRROR, 200.0),
+])
+def test_pair_offset_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        eq.pair_offset(*arguments)
+
+
+def test_offset_areas_against_a_hand_calculation():
+    # weights (6 mV)^2 and (8 mV)^2 um2; at 1 mV
+    # a1 = 6e-3 * 14e-3 / 1e-6 = 84 um2 and a3 = 8e-3 * 14e-3 / 1e-6 = 112 um2
+    pair, mirror = eq.Matched(6e-3, 0.0, 25.0), eq.Matched(8e-3, 0.0, 25.0)
+    pair_area, mirror_area = eq.offset_areas(1e-3, pair, mirror)
+    assert (pair_area, mirror_area) == pytest.approx((84.0, 112.0), rel=1e-9, abs=0)
+    assert eq.pair_offset(pair, pair_area, mirror, mirror_area) == pytest.approx(1e-3, rel=1e-9, abs=0)
+
+    # any other split that meets the sigma takes more area
+    for share in (0.3, 0.5):
+        other = 36e-6 / (share * 1e-6), 64e-6 / ((1 - share) * 1e-6)
+        assert sum(other) > pair_area + mirror_area
+
+
+def test_offset_areas_give_a_mirror_of_lower_gm_a_smaller_share():
+    # a mirror at half the pair's gm/ID weighs (4 mV)^2: a1 = 6e-3 * 10e-3 / 1e-6 = 60, a3 = 40 um2
+    pair, mirror = eq.Matched(6e-3, 0.0, 25.0), eq.Matched(8e-3, 0.0, 12.5)
+    assert eq.offset_areas(1e-3, pair, mirror) == pytest.approx((60.0, 40.0), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("floor, expected", [
+    # a floor below the least-area mirror changes nothing
+    (100.0, (84.0, 112.0)),
+    # a mirror held at 200 um2 leaves 1e-6 - 64e-6 / 200 = 6.8e-7 V2 to the pair: 36e-6 / 6.8e-7 = 52.94 um2
+    (200.0, (36e-6 / 6.8e-7, 200.0)),
+])
+def test_offset_areas_with_a_mirror_floor(floor, expected):
+    pair, mirror = eq.Matched(6e-3, 0.0, 25.0), eq.Matched(8e-3, 0.0, 25.0)
+    assert eq.offset_areas(1e-3, pair, mirror, floor) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("sigma, floor", [(0.0, 0.0), (-1e-3, 0.0), (1e-3, -1.0)])
+def test_offset_areas_refuse_bad_input(sigma, floor):
+    with pytest.raises(ValueError):
+        eq.offset_areas(sigma, PAIR, MIRROR, floor)
+
+
+@pytest.mark.parametrize("aim, allocation, expected", [
+    # (8 - 1) / 3 = 2.333 mV is above the 2.3 mV allocation
+    (8e-3, 2.3e-3, 2.3e-3),
+    # (7 - 1) / 3 = 2.0 mV is below it
+    (7e-3, 2.3e-3, 2.0e-3),
+])
+def test_comparator_sigma_takes_the_lesser(aim, allocation, expected):
+    assert eq.comparator_sigma(12e-3, 1e-3, aim, allocation) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("limit, systematic, aim, allocation", [
+    (12e-3, 1e-3, 12.1e-3, 2.3e-3),
+    (12e-3, 8e-3, 8e-3, 2.3e-3),
+    (12e-3, -1e-3, 8e-3, 2.3e-3),
+    (12e-3, 1e-3, 8e-3, 0.0),
+])
+def test_comparator_sigma_refuses_a_budget_that_does_not_close(limit, systematic, aim, allocation):
+    with pytest.raises(ValueError):
+        eq.comparator_sigma(limit, systematic, aim, allocation)
+
+
+def test_comparator_areas_against_a_hand_calculation():
+    # pair 5 mV um at gm/ID 25, mirror 10 mV um at gm/ID 10, no current-factor terms:
+    # weights (5 mV)^2 and (10 / 25 * 10 mV)^2 = (4 mV)^2; at 2.3 mV
+    # a1 = 5e-3 * 9e-3 / 2.3e-3^2 = 8.507 um2 and a3 = 4e-3 * 9e-3 / 2.3e-3^2 = 6.805 um2
+    pair, mirror = eq.Matched(5e-3, 0.0, 25.0), eq.Matched(10e-3, 0.0, 10.0)
+    areas = eq.comparator_areas(pair, mirror, 12e-3, 1e-3, 8e-3, 2.3e-3)
+    assert areas == pytest.approx((45e-6 / 2.3e-3 ** 2, 36e-6 / 2.3e-3 ** 2), rel=1e-9, abs=0)
+    assert areas[0] == pytest.approx(8.507, rel=1e-3, abs=0)
+
+
+# output switch
+
+def test_charge_width_at_a_constant_current():
+    # 1 uF to 0.79 V in 6 ms at 30 % on-time and 10 uA/um: 0.79 uC / (0.3 * 6 ms * 10 uA) = 43.89 um
+    width = eq.charge_width(1e-6, 0.79, 6e-3, 0.3, lambda v: 10e-6)
+    assert width == pytest.approx(43.89, rel=1e-3, abs=0)
+
+
+def test_charge_width_with_a_current_that_falls_with_the_load():
+    # J = J0 (1 - v / 1.2): the integral of dv / J to 0.8 V is 1.2 ln 3 / J0, so
+    # W = 1 uF * 1.2 ln 3 / 10 uA / (0.3 * 6 ms) = 73.24 um
+    width = eq.charge_width(1e-6, 0.8, 6e-3, 0.3, lambda v: 10e-6 * (1 - v / 1.2))
+    assert width == pytest.approx(73.24, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1e-6, 0.8, 6e-3, 0.0),
+    (1e-6, 0.8, 6e-3, 1.1),
+    (0.0, 0.8, 6e-3, 0.3),
+    (1e-6, 0.8, -6e-3, 0.3),
+])
+def test_charge_width_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        eq.charge_width(*arguments, lambda v: 10e-6)
+
+
+def test_charge_width_refuses_a_switch_that_stops_conducting():
+    with pytest.raises(ValueError):
+        eq.charge_width(1e-6, 0.8, 6e-3, 0.3, lambda v: 10e-6 * (0.5 - v))
+
+
+# resistor over temperature
+
+# the res_xhigh_po body and head terms of the kit at 25 C
+BODY = (147082.08, -0.00247, 2.7e-6, 25.0)
+HEAD = (111.947, -0.00043, -1.3e-5, 25.0)
+
+
+@pytest.mark.parametrize("temp, body, head", [
+    # 1 - 0.00247 * (-45) + 2.7e-6 * 2025 and 1 - 0.00043 * (-45) - 1.3e-5 * 2025
+    (-20.0, 1.1166175, 0.993025),
+    # 1 - 0.00247 * 45 + 2.7e-6 * 2025 and 1 - 0.00043 * 45 - 1.3e-5 * 2025
+    (70.0, 0.8943175, 0.954325),
+])
+def test_temperature_factor_against_a_hand_calculation(temp, body, head):
+    assert eq.temperature_factor(*BODY[1:3], temp, 25.0) == pytest.approx(body, rel=1e-12, abs=0)
+    assert eq.temperature_factor(*HEAD[1:3], temp, 25.0) == pytest.approx(head, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("temp, expected", [
+    # 147082.08 * 1.1166175 + 2 * 111.947 * 0.993025 = 164234.43 + 222.33
+    (-20.0, 164456.76),
+    # 147082.08 * 0.8943175 + 2 * 111.947 * 0.954325 = 131538.08 + 213.67
+    (70.0, 131751.75),
+])
+def test_resistance_at_against_a_hand_calculation(temp, expected):
+    assert eq.resistance_at([HEAD, BODY, HEAD], temp) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_resistance_at_refuses_no_parts_and_a_negative_value():
+    with pytest.raises(ValueError):
+        eq.resistance_at([], 27.0)
+    with pytest.raises(ValueError):
+        eq.temperature_factor(-0.02, 0.0, 100.0, 25.0)
+
+
+@pytest.mark.parametrize("factor, expected", [
+    # 0.53 V over 200 nA is 2.65 Mohm at the corner, drawn as 2.65 / 1.1166175 = 2.3732 Mohm at -20 C
+    (1.1166175, 2.3732e6),
+    # and as 2.65 / 0.8943175 = 2.9632 Mohm at 70 C
+    (0.8943175, 2.9632e6),
+])
+def test_bias_resistance_at_a_corner(factor, expected):
+    assert eq.bias_resistance(1.15, 0.62, 0.2e-6, factor) == pytest.approx(expected, rel=1e-4, abs=0)
+
+
 def test_bias_resistance():
     assert eq.bias_resistance(1.2, 0.5, 0.2e-6) == pytest.approx(3.5e6)
     with pytest.raises(ValueError):
         eq.bias_resistance(0.5, 0.5, 0.2e-6)
+    with pytest.raises(ValueError):
+        eq.bias_resistance(1.2, 0.5, 0.2e-6, 0.0)
 
 
 def test_mim_side_takes_off_the_width_term():

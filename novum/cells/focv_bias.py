@@ -6,7 +6,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from novum import equations as eq
 from novum.circuit import MOS, Cell
+from novum.config import Corner
 from novum.kits import kit
 from novum.sizing import Design, Devices, SizingError
 
@@ -18,6 +20,9 @@ BENCHES: tuple[str, ...] = ()
 # every tail in the controller is a copy of the diode
 DIODE_W, BIAS_L = 1.0, 4.0
 RESISTOR_W, RESISTOR_MAX_L = 0.35, 30.0
+
+# unit on which the corner factors are taken
+UNIT_L = 20.0
 
 
 @dataclass
@@ -40,16 +45,29 @@ def diode_current(devices: Devices, resistance: float, supply: float) -> float:
     return math.sqrt(low * high)
 
 
-def reference_current(devices: Devices, resistance: float, coefficients: bool = False) -> float:
-    """Bias current at a corner for a resistor of the given nominal value.
+def resistor_factor(corner: Corner, coefficients: bool = False) -> float:
+    """The bias resistor's value at a corner over its nominal value.
 
     The kit's temperature coefficients are applied only when asked, because
     ngspice drops them and the rows are simulated without.
     """
+    unit = kit.resistor(RESISTOR_W, UNIT_L, corner.res)
+    nominal = kit.resistor(RESISTOR_W, UNIT_L).value()
+    parts = [part[1:] for part in unit.parts]
+    return (eq.resistance_at(parts, corner.temp) if coefficients else unit.value()) / nominal
+
+
+def reference_current(devices: Devices, resistance: float, coefficients: bool = False) -> float:
+    """Bias current at a corner for a resistor of the given nominal value."""
     c = devices.corner
-    scale = (kit.resistance(RESISTOR_W, 20.0, c.res, c.temp, coefficients)
-             / kit.resistance(RESISTOR_W, 20.0, "nom", 27.0, False))
-    return diode_current(devices, resistance * scale, c.vdd)
+    return diode_current(devices, resistance * resistor_factor(c, coefficients), c.vdd)
+
+
+def resistance_for(devices: Devices, current: float, coefficients: bool = False) -> float:
+    """Nominal resistor that gives the reference current at a corner."""
+    c = devices.corner
+    vgs = devices.vgs(kit.NMOS, current / DIODE_W, BIAS_L, DIODE_W)
+    return eq.bias_resistance(c.vdd, vgs, current, resistor_factor(c, coefficients))
 
 
 def copy_current(devices: Devices, resistance: float, copy: MOS, vds: float,
@@ -74,7 +92,17 @@ def size(design: Design) -> None:
     units = math.ceil(resistance / kit.resistance(RESISTOR_W, RESISTOR_MAX_L, coefficients=False))
     unit_l = kit.unit_length(resistance / units, RESISTOR_W)
     design.sizes[NAME] = Sizes(units, round(unit_l, 2), MOS(DIODE_W, BIAS_L))
-    design.figures[NAME] = {"resistance_mohm": resistance * 1e-6, "units": units}
+
+    # reference at every corner, as simulated and with the kit's temperature coefficients
+    currents, factors = {}, {}
+    for devices in design.corners:
+        c = devices.corner
+        factors[c.name] = round(resistor_factor(c, True), 4)
+        for coefficients in (False, True):
+            key = c.name + ("" if coefficients else " (no tc)")
+            currents[key] = round(reference_current(devices, resistance, coefficients) * 1e9, 2)
+    design.figures[NAME] = {"resistance_mohm": resistance * 1e-6, "units": units,
+                            "resistor_factor": factors, "reference_na": currents}
 
 
 def build(design: Design) -> Cell:

@@ -26,7 +26,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from novum import spice
+from novum import equations, spice
 from novum.spice import Scope, SpiceError
 
 NAME = "sky130"
@@ -230,8 +230,7 @@ class Resistor:
     def value(self, temp: float | None = None) -> float:
         if temp is None:
             return sum(part[1] for part in self.parts)
-        return sum(r * (1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2)
-                   for _, r, tc1, tc2, tnom in self.parts)
+        return equations.resistance_at([part[1:] for part in self.parts], temp)
 
 
 def resistor(width: float, length: float, corner: str = "nom", process: str = "tt") -> Resistor:
