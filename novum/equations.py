@@ -104,32 +104,38 @@ class Matched(NamedTuple):
     """Mismatch of a matched pair of devices and their gm/ID at the bias point.
 
     avt (V um) and abeta (um) are Pelgrom's coefficients of the difference
-    between the two devices: sigma(dVT) = avt / sqrt(W L) and
-    sigma(dbeta / beta) = abeta / sqrt(W L).
+    between the two devices, sigma(dVT) = avt / sqrt(W L) and
+    sigma(dbeta / beta) = abeta / sqrt(W L), and rho is the correlation of
+    dVT and dbeta.
     """
 
     avt: float
     abeta: float
     gm_id: float
+    rho: float = 0.0
 
 
 def offset_weight(device: Matched, pair_gm_id: float) -> float:
     """Input-referred offset variance of one matched pair times its gate area, in V2 um2.
 
-    A threshold difference reaches the input scaled by gm/gm1 and a current
-    factor difference by ID/gm1, so the weight is
-    (gm/ID / gm1/ID)^2 avt^2 + abeta^2 / (gm1/ID)^2.
+    The pair balances at dVT - dbeta / (gm/ID), and the input sees that
+    scaled by the device's gm over the input pair's, so with g = gm/ID and
+    g1 the pair's
+
+        (g / g1)^2 (avt^2 + (abeta / g)^2 - 2 rho avt abeta / g)
     """
-    if min(device.avt, device.abeta) < 0 or min(device.gm_id, pair_gm_id) <= 0:
+    if min(device.avt, device.abeta) < 0 or min(device.gm_id, pair_gm_id) <= 0 or abs(device.rho) > 1:
         raise ValueError(f"coefficients {device}, pair gm/ID {pair_gm_id}")
-    return (device.gm_id / pair_gm_id * device.avt) ** 2 + (device.abeta / pair_gm_id) ** 2
+    share = device.abeta / device.gm_id
+    own = device.avt ** 2 + share ** 2 - 2 * device.rho * device.avt * share
+    return (device.gm_id / pair_gm_id) ** 2 * own
 
 
 def pair_offset(pair: Matched, pair_area: float, mirror: Matched, mirror_area: float) -> float:
     """Input-referred offset sigma in V of a differential pair with a current-mirror load.
 
     Both sides carry the same ID, so gm3/gm1 is the ratio of their gm/ID, and
-    with the areas W L in um2
+    with the areas W L in um2 and no correlation
 
         sigma^2 = avt1^2 / A1 + (gm3 / gm1)^2 avt3^2 / A3
                   + (ID / gm1)^2 (abeta1^2 / A1 + abeta3^2 / A3)
@@ -162,6 +168,15 @@ def offset_areas(sigma: float, pair: Matched, mirror: Matched,
         mirror_area = mirror_floor
         pair_area = pair_weight / (sigma ** 2 - mirror_weight / mirror_area)
     return pair_area, mirror_area
+
+
+def sample_statistics(values: list[float]) -> tuple[float, float, float]:
+    """Mean, sample sigma (n - 1) and |mean| + 3 sigma of a set of offsets."""
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"offsets {values}: at least two finite values are needed")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, abs(mean) + 3 * sigma
 
 
 def comparator_sigma(limit: float, systematic: float, aim: float, allocation: float) -> float:

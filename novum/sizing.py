@@ -10,10 +10,11 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from novum import equations as eq
 from novum.circuit import MOS
 from novum.config import Corner, PVCell
-from novum import equations as eq
 from novum.equations import thermal_voltage
+from novum.kits import kit
 from novum.lookup import Table, load
 
 # drain voltage at which switches are taken from the tables
@@ -75,6 +76,19 @@ class Design:
     @property
     def typical(self) -> Devices:
         return next((d for d in self.corners if d.corner.name == "tt"), self.corners[0])
+
+
+def mismatch_coefficients() -> dict:
+    """avt, abeta and rho of every core device for the offset equations.
+
+    These are the kit's nominal figures. novum.mismatch.load returns the
+    Monte Carlo ones with the same fields, once make builds their file.
+    """
+    return kit.nominal_mismatch()
+
+
+def matched(coefficients, gm_id: float) -> eq.Matched:
+    return eq.Matched(coefficients.avt, coefficients.abeta, gm_id, coefficients.rho)
 
 
 def finger_width(device: MOS) -> float:

@@ -139,6 +139,20 @@ def test_pair_offset_refuses_bad_input(arguments):
         eq.pair_offset(*arguments)
 
 
+def test_offset_weight_with_a_correlation():
+    # dVT - dbeta / (gm/ID) at gm/ID 20: (10 mV)^2 + (0.1 / 20)^2 - 2 * 0.5 * 10 mV * 5 mV = 7.5e-5 V2 um2,
+    # scaled by (20 / 25)^2 = 0.64 for a pair at gm/ID 25: 4.8e-5
+    device = eq.Matched(avt=10e-3, abeta=0.1, gm_id=20.0, rho=0.5)
+    assert eq.offset_weight(device, 25.0) == pytest.approx(4.8e-5, rel=1e-12, abs=0)
+    assert eq.offset_weight(device._replace(rho=-0.5), 25.0) == pytest.approx(0.64 * 1.75e-4, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rho", [1.01, -1.01])
+def test_offset_weight_refuses_a_correlation_past_one(rho):
+    with pytest.raises(ValueError):
+        eq.offset_weight(PAIR._replace(rho=rho), 25.0)
+
+
 def test_offset_areas_against_a_hand_calculation():
     # weights (6 mV)^2 and (8 mV)^2 um2; at 1 mV
     # a1 = 6e-3 * 14e-3 / 1e-6 = 84 um2 and a3 = 8e-3 * 14e-3 / 1e-6 = 112 um2
@@ -174,6 +188,20 @@ def test_offset_areas_with_a_mirror_floor(floor, expected):
 def test_offset_areas_refuse_bad_input(sigma, floor):
     with pytest.raises(ValueError):
         eq.offset_areas(sigma, PAIR, MIRROR, floor)
+
+
+def test_sample_statistics_against_a_hand_calculation():
+    # mean 1 mV; deviations -3, 1, 2 mV give (9 + 1 + 4) / 2 = 7 mV2, sigma 2.6458 mV; 1 + 3 * 2.6458 = 8.937 mV
+    for values in ([-2e-3, 2e-3, 3e-3], [3e-3, 2e-3, -2e-3]):
+        mean, sigma, worst = eq.sample_statistics(values)
+        assert (mean, sigma, worst) == pytest.approx((1e-3, 2.6458e-3, 8.937e-3), rel=1e-4, abs=0)
+    assert eq.sample_statistics([2e-3, -3e-3, -4e-3])[2] == pytest.approx(5.0 / 3 * 1e-3 + 3 * 3.2146e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [[], [1e-3], [1e-3, float("nan")], [1e-3, float("inf")]])
+def test_sample_statistics_refuse_too_few_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        eq.sample_statistics(values)
 
 
 @pytest.mark.parametrize("aim, allocation, expected", [

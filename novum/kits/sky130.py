@@ -21,6 +21,7 @@ Known weaknesses of the models, noted once:
 
 from __future__ import annotations
 
+import math
 import os
 from dataclasses import dataclass
 from functools import lru_cache
@@ -36,6 +37,7 @@ PREFIX = "sky130_fd_pr__"
 
 # model sections and the resistor and capacitor levels of the parameter files
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MISMATCH_SUFFIX = "_mm"
 LEVELS = ("nom", "high", "low")
 
 # devices
@@ -108,11 +110,11 @@ def model_file(name: str) -> Path:
     return path
 
 
-def model_lines(process: str, res: str = "nom", cap: str = "nom") -> list[str]:
-    """Deck lines that load the models of one corner."""
+def model_lines(process: str, res: str = "nom", cap: str = "nom", mismatch: bool = False) -> list[str]:
+    """Deck lines that load the models of one corner, with device mismatch when asked."""
     if process not in PROCESSES:
         raise KitError(f"unknown process {process}, expected one of {PROCESSES}")
-    lines = [f".lib {library()} {process}"]
+    lines = [f".lib {library()} {process}{MISMATCH_SUFFIX if mismatch else ''}"]
 
     # resistor and capacitor corners override the nominal ones of the process section
     for kind, level in (("res", res), ("cap", cap)):
@@ -158,8 +160,10 @@ def mos_instance(name: str, nets: list[str], device: str, w: float, l: float, nf
     return f"{name} {' '.join(nets)} {model_name(device)} L={l:g} W={w:g} nf={nf} {terms} mult=1 m=1"
 
 
-def ngspice(deck: str, folder: Path, stem: str) -> str:
-    return spice.run(deck, folder, stem, SPICEINIT)
+def ngspice(deck: str, folder: Path, stem: str, seed: int = 1) -> str:
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise KitError(f"seed {seed!r}: a positive integer is needed")
+    return spice.run(deck, folder, stem, SPICEINIT.replace("rndseed=1", f"rndseed={seed}"))
 
 
 # xschem
@@ -362,3 +366,32 @@ def check_readback(rows: list[tuple[str, float, float]], tolerance: float = 0.01
     if misses:
         raise KitError("kit read-back off by more than "
                        f"{tolerance:.0%}: " + "; ".join(misses))
+
+
+# mismatch
+
+@dataclass(frozen=True)
+class Mismatch:
+    avt: float
+    abeta: float
+    rho: float
+
+
+def nominal_mismatch(devices=MOSFETS) -> dict[str, Mismatch]:
+    """The kit's own pair coefficients: avt in V um, abeta in um.
+
+    The models shift each device's threshold by sw_mm_vth0 / sqrt(W L), so
+    the two devices of a pair differ by sqrt(2) times that. Their oxide
+    mismatch line is commented out, so abeta is zero.
+    """
+    values = scope("nom", "tt", {})
+    factor = values.value("mismatch_factor")
+    found = {}
+    for device in devices:
+        if device not in MOSFETS:
+            raise KitError(f"no mismatch coefficient for {device}")
+        per_device = values.value(f"sw_mm_vth0_{model_name(device)}") * factor
+        if not per_device > 0:
+            raise KitError(f"{device}: threshold mismatch coefficient {per_device}")
+        found[device] = Mismatch(math.sqrt(2) * per_device, 0.0, 0.0)
+    return found
