@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes | phases | predictions | cells | benches."""
+"""Command line: python3 -m novum views | sizes | phases | predictions | offset | cells | benches."""
 
 from __future__ import annotations
 
@@ -10,6 +10,8 @@ from dataclasses import asdict
 from pathlib import Path
 
 from novum import cells, config, phases, predictions
+from novum import equations as eq
+from novum.cells import focv_sample_hold
 from novum.layout import write_tcl
 from novum.sizing import Design
 from novum.xschem import write_cell
@@ -50,17 +52,35 @@ def print_phases(design: Design, corners: list[config.Corner], folder: Path):
         print(f"| {where.name} | " + " | ".join(f"{m.seconds * 1e9:.1f}" for m in steps) + " |")
 
 
+def print_offset(design: Design, corner: config.Corner, samples: int, workers: int, folder: Path):
+    """Buffer offset of every seed from 1 to samples, and their statistics."""
+    found = focv_sample_hold.random_offset(design, corner, list(range(1, samples + 1)), folder, workers)
+    mean, sigma, worst = eq.sample_statistics(list(found.values()))
+    print(f"buffer offset at {corner.name} with mismatch, input {focv_sample_hold.OFFSET_INPUT:g} V, "
+          f"seeds 1 to {samples}")
+    print("| seed | offset (mV) |")
+    print("|---|---|")
+    for seed, value in found.items():
+        print(f"| {seed} | {value * 1e3:.3f} |")
+    print(f"mean {mean * 1e3:.3f} mV, sigma {sigma * 1e3:.3f} mV, |mean| + 3 sigma {worst * 1e3:.3f} mV")
+    print(f"sized for sigma {design.figures[focv_sample_hold.NAME]['offset_sigma_mv']:.3f} mV")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="novum")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="the blocks, in sizing order")
     commands.add_parser("benches", help="the testbenches of every block")
-    for name in ("views", "sizes", "phases", "predictions"):
+    for name in ("views", "sizes", "phases", "predictions", "offset"):
         command = commands.add_parser(name)
         command.add_argument("--pv", type=Path, required=True, help="PV cell description (TOML)")
         command.add_argument("--limits", type=Path, required=True, help="limits file with the corners")
         command.add_argument("--tables", type=Path, default=Path("build/tables"))
         command.add_argument("--out", type=Path, default=Path("build") / name)
+        if name == "offset":
+            command.add_argument("--corner", default="tt")
+            command.add_argument("--samples", type=int, default=40)
+            command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -75,6 +95,8 @@ def main(argv: list[str] | None = None) -> int:
             views(design, args.out)
         elif args.command == "phases":
             print_phases(design, corners, args.out)
+        elif args.command == "offset":
+            print_offset(design, config.corner(args.corner, args.limits), args.samples, args.jobs, args.out)
         elif args.command == "predictions":
             found = [predictions.injection(design, args.out)]
             print("\n".join(predictions.check(found)))
