@@ -168,8 +168,3 @@ def test_mismatch_section_of_the_library():
     assert kit.model_lines("tt", mismatch=True)[0].endswith(" tt_mm")
     assert kit.model_lines("ff")[0].endswith(" ff")
 
-
-@pytest.mark.parametrize("seed", [0, -3, 1.5, True, "7"])
-def test_ngspice_refuses_a_seed_that_is_not_a_positive_integer(seed, tmp_path):
-    with pytest.raises(kit.KitError):
-        kit.ngspice("* nothing\n.end\n", tmp_path, "seed", seed)

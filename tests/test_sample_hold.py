@@ -4,6 +4,7 @@ import pytest
 from conftest import LIMITS, ROOT
 
 from novum import config, spice, xschem
+from novum import equations as eq
 from novum.cells import focv_bias, focv_sample_hold
 from novum.circuit import Instance
 from novum.kits import kit
@@ -152,3 +153,22 @@ def test_sample_bench_input_spans_the_sample_range(asi_result, tmp_path):
     assert middle - amplitude == pytest.approx(0.73, abs=1e-6)
     assert middle + amplitude == pytest.approx(0.87, abs=1e-6)
     assert scope.value("vin_freq") == pytest.approx(10e3)
+
+
+# random offset
+
+@pytest.mark.parametrize("seeds", [[], [3, 4, 3], [0, 1], [2, 1.5], [True, 2]])
+def test_random_offset_refuses_no_seeds_a_repeated_one_or_a_garbled_one(asi_result, tmp_path, seeds):
+    with pytest.raises(ValueError):
+        focv_sample_hold.random_offset(asi_result, CORNERS["tt"], seeds, tmp_path)
+
+
+@pytest.mark.slow
+def test_random_offset_against_the_sized_sigma(asi_result, tmp_path):
+    # 16 seeds estimate sigma within about 18 %; the bounds catch a factor of 2 either way
+    found = focv_sample_hold.random_offset(asi_result, CORNERS["tt"], list(range(1, 17)), tmp_path, workers=2)
+    again = focv_sample_hold.random_offset(asi_result, CORNERS["tt"], [1], tmp_path / "again")
+    assert again[1] == found[1]
+    assert len(set(found.values())) == len(found)
+    _, sigma, _ = eq.sample_statistics(list(found.values()))
+    assert 0.5 < sigma * 1e3 / asi_result.figures[SH]["offset_sigma_mv"] < 1.5

@@ -66,3 +66,9 @@ def test_bias_resistance_for_a_current_gives_it_back(name, coefficients):
     devices = next(d for d in (Devices(c, TABLES) for c in config.corners(LIMITS)) if d.corner.name == name)
     resistance = focv_bias.resistance_for(devices, 0.2e-6, coefficients)
     assert focv_bias.reference_current(devices, resistance, coefficients) == pytest.approx(0.2e-6, rel=1e-4, abs=0)
+
+
+def test_buffer_offset_meets_its_allocation(asi_result):
+    figures = asi_result.figures[focv_sample_hold.NAME]
+    assert figures["offset_sigma_mv"] <= focv_sample_hold.SIGMA * 1e3 * (1 + 1e-3)
+    assert figures["mirror_area_um2"] >= figures["mirror_headroom_w"] * focv_sample_hold.MIRROR_L - 1e-6

@@ -424,12 +424,19 @@ def testbenches(design: Design, folder: Path) -> list[Path]:
 OFFSET_INPUT = 0.8
 
 
-def offset_deck(design: Design, corner: Corner) -> str:
-    """focv_buffer in unity feedback with focv_bias, enabled, at the corner's models with mismatch."""
+def offset_deck(design: Design, corner: Corner, seed: int) -> str:
+    """focv_buffer in unity feedback with focv_bias, enabled, at the corner's models with mismatch.
+
+    rndseed in .spiceinit leaves the mismatch draw different on every run,
+    so the seed is given as an option of the deck.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SizingError(f"seed {seed!r}: a positive integer is needed")
     bias_cell, buffer_cell = bias.build(design), buffer(design.sizes[NAME])
     return "\n".join([
         f"* focv_buffer random offset at {corner.name} with mismatch",
         *kit.model_lines(corner.process, corner.res, corner.cap, mismatch=True),
+        f".option seed={seed}",
         f".temp {corner.temp:g}",
         bias_cell.spice(),
         buffer_cell.spice(),
@@ -446,10 +453,10 @@ def random_offset(design: Design, corner: Corner, seeds: list[int], folder: Path
     """Offset in V of the buffer for each mismatch seed, one run folder a seed."""
     if not seeds or len(set(seeds)) != len(seeds):
         raise SizingError(f"seeds {seeds}: none or repeated")
-    deck = offset_deck(design, corner)
-
+    for seed in seeds:
+        offset_deck(design, corner, seed)
     def run(seed: int) -> float:
-        output = kit.ngspice(deck, Path(folder) / f"seed{seed}", "offset", seed)
+        output = kit.ngspice(offset_deck(design, corner, seed), Path(folder) / f"seed{seed}", "offset")
         return spice.printed(output, "offset")
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

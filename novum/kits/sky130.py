@@ -160,10 +160,8 @@ def mos_instance(name: str, nets: list[str], device: str, w: float, l: float, nf
     return f"{name} {' '.join(nets)} {model_name(device)} L={l:g} W={w:g} nf={nf} {terms} mult=1 m=1"
 
 
-def ngspice(deck: str, folder: Path, stem: str, seed: int = 1) -> str:
-    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
-        raise KitError(f"seed {seed!r}: a positive integer is needed")
-    return spice.run(deck, folder, stem, SPICEINIT.replace("rndseed=1", f"rndseed={seed}"))
+def ngspice(deck: str, folder: Path, stem: str) -> str:
+    return spice.run(deck, folder, stem, SPICEINIT)
 
 
 # xschem
