@@ -197,8 +197,8 @@ table length. The measurement and its command are described in novum/tables.py.
      - the corner where the pair gm is least, with and without the resistor's temperature
        coefficients
    * - bias resistor
-     - scaled until the pair, at gm/ID 20 at tt, has that gm at its slowest corner; the
-       current is solved from the resistor and the diode's table at each corner
+     - drawn for the reference current that gives the pair that gm at its slowest corner;
+       the current is solved from the resistor and the diode's table at each corner
      -
    * - tail currents
      - each tail (M5 W 2 um, M7 W 5 um, one finger each) at the diode's VGS, looked up at its
@@ -206,9 +206,10 @@ table length. The measurement and its command are described in novum/tables.py.
        carry twice the current of the W 1 um diode; the pair tail's VDS is the input less the
        pair's VGS, solved together with the pair current
      -
-   * - mirror width
-     - the mirror's VSG leaves the pair 0.1 V of VDS at the top of the input range
-     - every corner; ss, sf and fs at −20 °C are the tightest
+   * - pair and mirror
+     - least area for a random offset sigma of 0.667 mV, the mirror no narrower than a VSG
+       that leaves the pair 0.1 V of VDS at the top of the input range
+     - offset at tt; headroom at every corner
    * - tail headroom
      - the pair source stays 0.1 V above VSS at the bottom of the input range
      - every corner
@@ -219,8 +220,7 @@ table length. The measurement and its command are described in novum/tables.py.
    * - fingers
      - no finger wider than 5 um; each finger count is tried from the fewest that fit, the
        width is settled at that count's finger width, and the count whose fingers fit is
-       kept (``python3 -m novum sizes`` on this revision settles the second stage at 46.53 um on
-       11 fingers)
+       kept
      -
 
 Known limits of the sizing:
@@ -234,13 +234,8 @@ Known limits of the sizing:
 * ngspice drops the temperature coefficients of the res_xhigh_po body, so the simulated bias
   current has no resistor drift with temperature. The sizing takes the pair gm at every
   corner both with and without the coefficients and meets the lower one.
-* The random offset of the buffer is not sized yet. The pair (W 2 L 4) and the mirror
-  (W 9.7 L 2, in weak inversion) are set by gm and headroom alone. Forty fixed-seed mismatch
-  samples of the buffer offset at tt (the tt_mm library section, rndseed 1 to 40, schematic
-  netlist, tails on) gave a mean of −0.76 mV and a sigma of 3.57 mV, against the 0.7 mV
-  sigma that the sample-error budget allows. A mirror in strong inversion would cut its share
-  but raises its VSG, which the headroom at ss, sf and fs at −20 °C and 1.15 V does not
-  allow with the input at 0.87 V, so the two must be sized together.
+* The buffer pair and mirror are sized for their random offset under the mirror's headroom
+  floor, as described in :doc:`equations`, with the kit's nominal mismatch coefficients.
 * Junction leakage of the hold node is not in the droop term.
 
 Sign-off
