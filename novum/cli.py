@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes | phases | predictions | readback | cells | benches."""
+"""Command line: python3 -m novum views | sizes | phases | predictions | offset | readback | cells | benches."""
 
 from __future__ import annotations
 
@@ -10,6 +10,8 @@ from dataclasses import asdict
 from pathlib import Path
 
 from novum import cells, config, phases, predictions
+from novum import equations as eq
+from novum.cells import focv_sample_hold
 from novum.kits import kit
 from novum.layout import write_tcl
 from novum.sizing import Design
@@ -64,6 +66,20 @@ def print_readback(folder: Path):
     kit.check_readback(rows)
 
 
+def print_offset(design: Design, corner: config.Corner, samples: int, workers: int, folder: Path):
+    """Buffer offset of every seed from 1 to samples, and their statistics."""
+    found = focv_sample_hold.random_offset(design, corner, list(range(1, samples + 1)), folder, workers)
+    mean, sigma, worst = eq.sample_statistics(list(found.values()))
+    print(f"buffer offset at {corner.name} with mismatch, input {focv_sample_hold.OFFSET_INPUT:g} V, "
+          f"seeds 1 to {samples}")
+    print("| seed | offset (mV) |")
+    print("|---|---|")
+    for seed, value in found.items():
+        print(f"| {seed} | {value * 1e3:.3f} |")
+    print(f"mean {mean * 1e3:.3f} mV, sigma {sigma * 1e3:.3f} mV, |mean| + 3 sigma {worst * 1e3:.3f} mV")
+    print(f"sized for sigma {design.figures[focv_sample_hold.NAME]['offset_sigma_mv']:.3f} mV")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="novum")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -72,7 +88,7 @@ def main(argv: list[str] | None = None) -> int:
     commands.add_parser("benches", help="the testbenches of every block")
     readback = commands.add_parser("readback", help="kit resistor and MIM terms against ngspice")
     readback.add_argument("--out", type=Path, default=Path("build") / "readback")
-    for name in ("views", "sizes", "phases", "predictions"):
+    for name in ("views", "sizes", "phases", "predictions", "offset"):
         command = commands.add_parser(name)
         command.add_argument("--pv", type=Path, required=True, help="PV cell description (TOML)")
         command.add_argument("--limits", type=Path, required=True, help="limits file with the corners")
@@ -81,6 +97,10 @@ def main(argv: list[str] | None = None) -> int:
         if name == "predictions":
             command.add_argument("--figures", nargs="+", choices=predictions.FIGURES,
                                  help="figures to compare (default: all)")
+        if name == "offset":
+            command.add_argument("--corner", default="tt")
+            command.add_argument("--samples", type=int, default=40)
+            command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -98,6 +118,8 @@ def main(argv: list[str] | None = None) -> int:
             views(design, args.out)
         elif args.command == "phases":
             print_phases(design, corners, args.out)
+        elif args.command == "offset":
+            print_offset(design, config.corner(args.corner, args.limits), args.samples, args.jobs, args.out)
         elif args.command == "predictions":
             try:
                 lines, passed = predictions.report(*predictions.compare(design, args.out, args.figures))
