@@ -3,25 +3,20 @@
 
 # w is the width of one finger
 set values {
-    R1 {w 0.35 l 28.44}
-    R2 {w 0.35 l 28.44}
-    R3 {w 0.35 l 28.44}
-    R4 {w 0.35 l 28.44}
-    R5 {w 0.35 l 28.44}
-    R6 {w 0.35 l 28.44}
-    R7 {w 0.35 l 28.44}
-    R8 {w 0.35 l 28.44}
-    R9 {w 0.35 l 28.44}
-    R10 {w 0.35 l 28.44}
-    R11 {w 0.35 l 28.44}
-    R12 {w 0.35 l 28.44}
-    R13 {w 0.35 l 28.44}
-    R14 {w 0.35 l 28.44}
-    R15 {w 0.35 l 28.44}
-    R16 {w 0.35 l 28.44}
-    R17 {w 0.35 l 28.44}
-    R18 {w 0.35 l 28.44}
-    R19 {w 0.35 l 28.44}
+    R1 {w 0.35 l 28.58}
+    R2 {w 0.35 l 28.58}
+    R3 {w 0.35 l 28.58}
+    R4 {w 0.35 l 28.58}
+    R5 {w 0.35 l 28.58}
+    R6 {w 0.35 l 28.58}
+    R7 {w 0.35 l 28.58}
+    R8 {w 0.35 l 28.58}
+    R9 {w 0.35 l 28.58}
+    R10 {w 0.35 l 28.58}
+    R11 {w 0.35 l 28.58}
+    R12 {w 0.35 l 28.58}
+    R13 {w 0.35 l 28.58}
+    R14 {w 0.35 l 28.58}
     MD {w 1 l 4 nf 1}
 }
 
@@ -55,17 +50,7 @@ novum::device R12 res top {r0 r11 r1 r12 sub VSS}
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R13 {*}[dict get $values R13] {*}[novum::style res top]
 novum::device R13 res top {r0 r12 r1 r13 sub VSS}
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R14 {*}[dict get $values R14] {*}[novum::style res top]
-novum::device R14 res top {r0 r13 r1 r14 sub VSS}
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R15 {*}[dict get $values R15] {*}[novum::style res top]
-novum::device R15 res top {r0 r14 r1 r15 sub VSS}
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R16 {*}[dict get $values R16] {*}[novum::style res top]
-novum::device R16 res top {r0 r15 r1 r16 sub VSS}
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R17 {*}[dict get $values R17] {*}[novum::style res top]
-novum::device R17 res top {r0 r16 r1 r17 sub VSS}
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R18 {*}[dict get $values R18] {*}[novum::style res top]
-novum::device R18 res top {r0 r17 r1 r18 sub VSS}
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 R19 {*}[dict get $values R19] {*}[novum::style res top]
-novum::device R19 res top {r0 r18 r1 NBIAS sub VSS}
+novum::device R14 res top {r0 r13 r1 NBIAS sub VSS}
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MD {*}[dict get $values MD] {*}[novum::style nmos bottom]
 novum::device MD nmos bottom {d NBIAS g NBIAS s VSS b VSS}
 

@@ -14,7 +14,7 @@ from novum.circuit import MOS, Cell, Instance
 from novum.config import Corner
 from novum.gates import DELAY_N, DELAY_P, LOGIC_N, LOGIC_P, inverter, nand, switch
 from novum.kits import kit
-from novum.sizing import (FINGER_MAX, SWITCH_VDS, Design, Devices, SizingError, channel_charge, finger_width, fingers,
+from novum.sizing import (SWITCH_VDS, Design, Devices, SizingError, channel_charge, finger_width, fingers,
                           matched, mismatch_coefficients, off_current, overlap_per_width, solve_width)
 from novum.xschem import Part, write_testbench
 
@@ -39,11 +39,9 @@ RANDOM_OFFSET = 2.0e-3
 SIGMA = RANDOM_OFFSET / 3
 
 # design choices
-# the second stage runs at the mirror's VSG, so at L 1 it needed 168 um, and its gate
-# capacitance on the first-stage output left a -7 mV sample error at tt on the schematic
-PAIR_L, MIRROR_L, SECOND_L = 8.0, 4.0, 0.5
-PAIR_START = 10.0
+PAIR_L, MIRROR_L = 4.0, 2.0
 TAIL, SINK = MOS(2 * bias.DIODE_W, bias.BIAS_L), MOS(5 * bias.DIODE_W, bias.BIAS_L)
+PAIR_GM_ID = 20.0
 GATE_P_L, GATE_N = 0.35, MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.NMOS_LVT])
 PARK_N = MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.NMOS_LVT])
 PARK_P = MOS(kit.FINGER_WIDTH, kit.MODEL_LENGTH[kit.PMOS_LVT])
@@ -131,41 +129,6 @@ def comparator_kick(devices: Devices) -> float:
     return overlap_per_width(nmos, finger_width(KICK_PAIR)) * KICK_PAIR.w * devices.corner.vdd / 4
 
 
-def pair_gms(corners: list[Devices], resistance: float, pair: MOS, level: float) -> dict[str, float]:
-    """Pair gm at every corner, with and without the resistor's temperature coefficients."""
-    gms = {}
-    for devices in corners:
-        for coefficients in (False, True):
-            current, vgs = pair_bias(devices, resistance, pair, level, coefficients)
-            gm = devices[kit.NMOS_LVT].value("GM/ID", PAIR_L, finger_width(pair), vgs, 0.3) * current
-            gms[devices.corner.name + ("" if coefficients else " (no tc)")] = gm
-    return gms
-
-
-def mirror_floor(corners: list[Devices], resistance: float, pair: MOS) -> tuple[MOS, dict[str, float]]:
-    """Narrowest mirror whose VSG leaves the pair HEADROOM of VDS at the top of the input range.
-
-    The tail's VDS at the bottom of the range comes back with it, by corner.
-    """
-    limits = []
-    margins = {}
-    for devices in corners:
-        current, vgs_high = pair_bias(devices, resistance, pair, SAMPLE_HIGH)
-        limits.append((devices, current, devices.corner.vdd - (SAMPLE_HIGH - vgs_high) - HEADROOM))
-        margins[devices.corner.name] = round(SAMPLE_LOW - pair_bias(devices, resistance, pair, SAMPLE_LOW)[1], 3)
-
-    def mirror_width(width: float) -> float:
-        return max(1.0, *(current / devices[kit.PMOS_LVT].value("ID/W", MIRROR_L, width, vsg_max, vsg_max)
-                          for devices, current, vsg_max in limits))
-
-    floor = widen(solve_width(mirror_width, 1.0, MIRROR_L).w, MIRROR_L)
-    for _ in range(100):
-        if mirror_width(finger_width(floor)) <= floor.w + 1e-9:
-            return floor, margins
-        floor = widen(floor.w + 0.01 * floor.nf, MIRROR_L)
-    raise SizingError(f"mirror width does not meet its own fingers at {floor.w:.1f} um")
-
-
 def offset_devices(devices: Devices, resistance: float, pair: MOS, mirror: MOS,
                    coefficients: dict) -> tuple[eq.Matched, eq.Matched]:
     """Mismatch and gm/ID of the pair and the mirror at the middle of the input range."""
@@ -176,12 +139,6 @@ def offset_devices(devices: Devices, resistance: float, pair: MOS, mirror: MOS,
     mirror_gm_id = devices[kit.PMOS_LVT].value("GM/ID", MIRROR_L, finger_width(mirror), vsg, vsg)
     return (matched(coefficients[kit.NMOS_LVT], pair_gm_id),
             matched(coefficients[kit.PMOS_LVT], mirror_gm_id))
-
-
-def widen(width: float, length: float) -> MOS:
-    """Fingers of at least the given total width, each a whole number of 10 nm."""
-    count = math.ceil(width / FINGER_MAX - 1e-9)
-    return MOS(round(math.ceil(width / count * 100 - 1e-6) / 100 * count, 6), length, count)
 
 
 def size(design: Design) -> None:
@@ -225,61 +182,72 @@ def size(design: Design) -> None:
     gm_needed = eq.tracking_gm(miller, loop_time)
     figures.update(miller_pf=miller * 1e12, gm_needed_us=gm_needed * 1e6)
 
-    # pair, mirror and bias resistor, solved together
+    # bias resistor: scale it until the pair has gm_needed at its slowest corner
+    # the tail's drain follows the pair's VGS from the round before
     typical = design.typical
     middle = (SAMPLE_LOW + SAMPLE_HIGH) / 2
-    coefficients = mismatch_coefficients(typical.folder)
     resistance = 3e6
-    pair, mirror = widen(PAIR_START, PAIR_L), widen(PAIR_START, MIRROR_L)
-    seen, growing = set(), False
-    for _ in range(60):
-        gms = pair_gms(all_corners, resistance, pair, middle)
+    vgs_pair = 0.5
+    for _ in range(30):
+        reference = bias.diode_current(typical, resistance, typical.corner.vdd)
+        pair_current = bias.copy_current(typical, resistance, TAIL, middle - vgs_pair) / 2
+        pair = solve_width(
+            lambda width: pair_current / typical[kit.NMOS_LVT].sizing(PAIR_GM_ID, PAIR_L, width, 0.3)[1],
+            1.0, PAIR_L)
+        vgs_pair = typical[kit.NMOS_LVT].sizing(PAIR_GM_ID, PAIR_L, finger_width(pair), 0.3)[0]
+        gms = {}
+        for devices in all_corners:
+            c = devices.corner
+            for coefficients in (False, True):
+                current, vgs = pair_bias(devices, resistance, pair, middle, coefficients)
+                gm = devices[kit.NMOS_LVT].value("GM/ID", PAIR_L, finger_width(pair), vgs, 0.3) * current
+                key = c.name + ("" if coefficients else " (no tc)")
+                gms[key] = gm
         slowest = min(gms, key=gms.get)
         ratio = gms[slowest] / gm_needed
-
-        # least area for the offset, the mirror no narrower than the headroom allows
-        floor, margins = mirror_floor(all_corners, resistance, pair)
-        devices_now = offset_devices(typical, resistance, pair, mirror, coefficients)
-        pair_area, mirror_area = eq.offset_areas(SIGMA, *devices_now, floor.w * MIRROR_L)
-        sized_pair = widen(pair_area / PAIR_L, PAIR_L)
-        sized_mirror = widen(max(mirror_area / MIRROR_L, floor.w), MIRROR_L)
-
-        # a wider pair raises the mirror's floor, which then narrows the pair, so the two can
-        # alternate; once a pair of widths comes back, widths only grow
-        state = (sized_pair.w, sized_mirror.w)
-        growing = growing or state in seen
-        seen.add(state)
-        if growing:
-            sized_pair = widen(max(sized_pair.w, pair.w), PAIR_L)
-            sized_mirror = widen(max(sized_mirror.w, mirror.w), MIRROR_L)
-
-        # the pair current follows the reference, and gm the current in weak inversion
-        devices = next(d for d in all_corners if d.corner.name == slowest.split()[0])
-        tc = "(no tc)" not in slowest
-        target = bias.reference_current(devices, resistance, tc) / ratio
-        if sized_pair == pair and sized_mirror == mirror and abs(ratio - 1) < 1e-3:
+        if abs(ratio - 1) < 1e-3:
             break
-        pair, mirror = sized_pair, sized_mirror
-        resistance = bias.resistance_for(devices, target, tc)
+        resistance *= ratio ** 1.5
     else:
-        raise SizingError("pair, mirror and bias resistor did not converge")
+        raise SizingError("bias resistor did not converge")
+    design.bias_resistance = resistance
+    figures.update(reference_na=reference * 1e9, resistance_mohm=resistance * 1e-6,
+                   slowest_gm_corner=slowest, pair_gm_us={k: round(v * 1e6, 3) for k, v in gms.items()})
+
+    # mirror wide enough that the pair stays saturated at the top of the input range
+    limits = []
+    margins = {}
+    for devices in all_corners:
+        c = devices.corner
+        current, vgs_high = pair_bias(devices, resistance, pair, SAMPLE_HIGH)
+        source_high = SAMPLE_HIGH - vgs_high
+        source_low = SAMPLE_LOW - pair_bias(devices, resistance, pair, SAMPLE_LOW)[1]
+        limits.append((devices, current, c.vdd - source_high - HEADROOM))
+        margins[c.name] = round(source_low, 3)
     if min(margins.values()) < HEADROOM:
         raise SizingError(f"tail headroom at the bottom of the input range: {margins}")
 
-    # rounding may leave the offset a little above its allocation
-    pair_matched, mirror_matched = offset_devices(typical, resistance, pair, mirror, coefficients)
+    def mirror_width(width: float) -> float:
+        return max(1.0, *(current / devices[kit.PMOS_LVT].value("ID/W", MIRROR_L, width, vsg_max, vsg_max)
+                          for devices, current, vsg_max in limits))
+
+    mirror_w = math.ceil(solve_width(mirror_width, 1.0, MIRROR_L).w * 10) / 10
+    for _ in range(10):
+        mirror = fingers(mirror_w, MIRROR_L)
+        if mirror_width(finger_width(mirror)) <= mirror.w + 1e-9:
+            break
+        mirror_w += 0.1
+    else:
+        raise SizingError(f"mirror width does not meet its own fingers at {mirror_w:.1f} um")
+    figures.update(mirror_w=mirror.w, tail_vds=margins)
+
+    # random offset of the sized pair and mirror, which the sizing reports but does not meet
+    pair_matched, mirror_matched = offset_devices(typical, resistance, pair, mirror,
+                                                  mismatch_coefficients(typical.folder))
     sigma = eq.pair_offset(pair_matched, pair.w * pair.l, mirror_matched, mirror.w * mirror.l)
-    if sigma > SIGMA * (1 + 1e-3):
-        raise SizingError(f"buffer offset sigma {sigma * 1e3:.3f} mV above {SIGMA * 1e3:.3f} mV")
-    design.bias_resistance = resistance
-    reference = bias.reference_current(typical, resistance)
-    figures.update(reference_na=reference * 1e9, resistance_mohm=resistance * 1e-6,
-                   slowest_gm_corner=slowest, pair_gm_us={k: round(v * 1e6, 3) for k, v in gms.items()},
-                   offset_sigma_mv=sigma * 1e3, pair_gm_id=pair_matched.gm_id, mirror_gm_id=mirror_matched.gm_id,
+    figures.update(offset_sigma_mv=sigma * 1e3, pair_gm_id=pair_matched.gm_id, mirror_gm_id=mirror_matched.gm_id,
                    mirror_share=eq.offset_weight(mirror_matched, pair_matched.gm_id) / (mirror.w * mirror.l)
-                   / sigma ** 2,
-                   pair_area_um2=pair.w * pair.l, mirror_area_um2=mirror.w * mirror.l,
-                   mirror_headroom_w=floor.w, mirror_w=mirror.w, tail_vds=margins)
+                   / sigma ** 2)
 
     # second stage for zero systematic offset at tt
     current = pair_bias(typical, resistance, pair, middle)[0]
@@ -288,18 +256,11 @@ def size(design: Design) -> None:
     pmos = typical[kit.PMOS_LVT]
     drain = typical.corner.vdd - middle
     second = solve_width(
-        lambda width: eq.second_stage_width(mirror.w, pmos.value("ID/W", SECOND_L, width, vsg, drain),
-                                            second_current),
-        mirror.w, SECOND_L)
-    gm2 = pmos.value("GM/ID", SECOND_L, finger_width(second), vsg, drain) * second_current
-
-    # the mirror's pole and zero sit below the unity-gain frequency when the mirror is wide
-    mirror_gm = mirror_matched.gm_id * current
-    mirror_cgg = 2 * pmos.value("CGG/W", MIRROR_L, finger_width(mirror), vsg, vsg) * mirror.w
+        lambda width: eq.second_stage_width(mirror.w, pmos.value("ID/W", MIRROR_L, width, vsg, drain), second_current),
+        mirror.w, MIRROR_L)
+    gm2 = pmos.value("GM/ID", MIRROR_L, finger_width(second), vsg, drain) * second_current
     figures.update(second_w=second.w, gm2_us=gm2 * 1e6,
-                   gm2_needed_us=eq.phase_margin_gm(gm_needed, capacitance, miller) * 1e6,
-                   unity_mhz=gm_needed / (2 * math.pi * miller) * 1e-6,
-                   mirror_pole_mhz=mirror_gm / (2 * math.pi * mirror_cgg) * 1e-6)
+                   gm2_needed_us=eq.phase_margin_gm(gm_needed, capacitance, miller) * 1e6)
 
     design.sizes[NAME] = Sizes(
         tail=TAIL, pair=pair, mirror=mirror, second=second, sink=SINK, miller_side=round(miller_side, 2), gate_n=GATE_N,
