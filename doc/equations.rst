@@ -30,8 +30,8 @@ takes the floor and the pair takes the variance that is left.
    * - input
      - source
    * - avt, abeta, rho
-     - sizing.mismatch_coefficients(), the kit's nominal coefficients until the Monte Carlo
-       file of novum.mismatch is built
+     - sizing.mismatch_coefficients(), the Monte Carlo file of novum.mismatch
+       (build/tables/mismatch.json, :doc:`mismatch`)
    * - gm/ID of pair and mirror
      - the tables at tt, at the middle of the sample input range
    * - σ
@@ -53,38 +53,56 @@ and mirror areas for that sigma. The comparator cell is not drawn yet, so no blo
 Buffer pair and mirror
 ----------------------
 
-focv_sample_hold sizes the buffer's nfet_01v8_lvt pair (L 8 um) and pfet_01v8_lvt mirror
-(L 4 um) for a random offset of σ = 2.0 mV/3 = 0.667 mV, together with the bias resistor
-that gives the pair its gm at the slowest corner. The mirror must also be wide enough that
-its VSG leaves the pair 0.1 V of VDS with the input at 0.87 V at every corner, and this
-floor is passed to offset_areas. A wider pair raises the floor, and the floor then narrows
-the pair, so the two can alternate between rounds. Once a pair of widths returns, the
-widths only grow, which leaves the offset a little under its allocation.
+The buffer's pair and mirror are sized for gm and headroom, not for offset. The pair
+(nfet_01v8_lvt, L 4 um) takes its width from ID/W at gm/ID 20 S/A, the bias resistor gives
+it the needed gm at the slowest corner, and the mirror (pfet_01v8_lvt, L 2 um) is the
+narrowest whose VSG leaves the pair 0.1 V of VDS with the input at 0.87 V at every corner.
+The sizing then reports the random offset of these sizes with pair_offset and the Monte
+Carlo coefficients (offset_sigma_mv in sizes.json). It is 4.27 mV, against the
+0.667 mV that the 2.0 mV allocation allows, so the allocation is not met and the miss is
+listed in signoff/pending.
 
-The second stage runs at the mirror's VSG for zero systematic offset. At L 1 um it needed
-168 um beside the wide mirror, and its gate capacitance on the first-stage output left a
-sample error of −7 mV at tt and +18 mV at ss on the schematic. It is therefore drawn at
-L 0.5 um.
-
-``python3 -m novum sizes`` on commit 56077c4 gave these sizes.
+Sizing for the allocation was built and taken out again. It sized the pair (L 8 um) and
+the mirror (L 4 um) by offset_areas, with the headroom width as the mirror's floor, and
+the second stage at L 0.5 um. With the Monte Carlo coefficients (commit d8ebbd6) it gave
+a pair of W 41.85 um, a mirror of W 145.5 um at its floor, a second stage of W 24.24 um,
+a 3.98 Mohm bias resistor and a predicted sigma of 0.627 mV. Forty fixed-seed samples of
+the earlier nominal-coefficient sizes (commit 3f1fff1, pair W 43.2 um, mirror W 150.35 um)
+gave a mean of −0.249 mV and a sigma of 0.600 mV. The sample-error row failed with these
+sizes.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - value
-   * - pair
-     - W 43.2 um, L 8 um, 9 fingers, gm/ID 26.6 S/A at tt
-   * - mirror
-     - W 150.35 um, L 4 um, 31 fingers, gm/ID 20.7 S/A at tt, headroom floor W 150.0 um
-   * - second stage
-     - W 26.7 um, L 0.5 um, 6 fingers, gm 19.1 uS against 16.0 uS needed
-   * - predicted offset sigma
-     - 0.641 mV, 58 % of the variance from the mirror
-   * - bias resistor
-     - 3.99 Mohm
-   * - mirror pole
-     - 0.23 MHz, below the loop's unity-gain frequency of 1.08 MHz
+   * - run (commit d8ebbd6 views)
+     - corner
+     - sample error (mV)
+   * - ``signoff run signoff/focv_asi.toml --only rebuilt,lvs,drc,pex,spec``, RC-extracted
+     - tt
+     - −4.44 to −3.75
+   * - same run
+     - ss
+     - +14.48 to +20.00
+   * - same run
+     - sf
+     - −16.06 to −11.55
+   * - same run
+     - ff, fs
+     - −1.21 to +0.15
+   * - the signoff deck at ss on the schematic netlist
+     - ss
+     - −5.08 to −2.75
+   * - the same deck with PD_EN low (no power-down)
+     - ss
+     - −1.27 to +0.61
+
+The operating point of the extracted cells at ss was within 0.3 mV of the input from
+0.73 V to 0.87 V, and the error disappears without power-down. The error therefore comes
+from the wake-up at the start of each sample phase. The tails are cut in the hold, and the
+mirror's gate (about 1,160 um² of pfet_01v8_lvt gate in all) must be pulled back by the
+pair current before the buffer tracks. Keeping the first stage biased through the hold, as
+the comparator's pair is, would remove the wake-up at the cost of its current in the hold.
+That changes the phase order of the plan, so it has not been built.
 
 Output switch
 -------------
@@ -118,7 +136,7 @@ as (VDD − VGS of the diode)/(I·factor).
 
 The sizing meets the pair gm at every corner both with and without the coefficients. With
 them the factor is 1.29 at ss, −20 °C with high resistors and 0.77 at ff, 70 °C with low
-resistors, and the reference at ss falls from 110.2 nA to 99.0 nA (commit 56077c4).
+resistors (commit 56077c4).
 
 Results
 -------
@@ -127,7 +145,7 @@ Random offset of the buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``python3 -m novum offset --pv pv/asi.toml --limits signoff/focv_asi.limits.toml --samples 40
---jobs 2`` on commit 3f1fff1 puts focv_buffer in unity feedback with focv_bias at the tt_mm
+--jobs 4`` on commit f2eeeb0 puts focv_buffer in unity feedback with focv_bias at the tt_mm
 library section, 27 °C, VDD 1.2 V and the input at 0.8 V, and runs one operating point for
 each seed from 1 to 40. The seed is given as ``.option seed``, because ``set rndseed`` in
 .spiceinit was found to give a new draw on every run of the same deck.
@@ -138,41 +156,10 @@ each seed from 1 to 40. The seed is given as ``.option seed``, because ``set rnd
    * - figure
      - value
    * - mean
-     - −0.249 mV
+     - −1.043 mV
    * - sigma
-     - 0.600 mV
-   * - 3 sigma
-     - 1.80 mV, against the 2.0 mV allocation
+     - 2.866 mV
+   * - \|mean\| + 3 sigma
+     - 9.64 mV, against the 2.0 mV allocation for 3 sigma
    * - predicted sigma
-     - 0.641 mV, from the kit's nominal coefficients
-
-Sample error on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The schematic netlist of tb_sample from ``make netlists`` on commit 56077c4 was run at each
-corner of the limits file, with the corner's models, temperature and VDD before it. Each
-run gave the ten values of error_mv of the second input period.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - least (mV)
-     - greatest (mV)
-   * - tt
-     - 0.107
-     - 1.575
-   * - ss
-     - −3.849
-     - −1.062
-   * - ff
-     - 0.221
-     - 1.190
-   * - sf
-     - −0.288
-     - 1.554
-   * - fs
-     - 0.338
-     - 1.864
-
-The RC-extracted cells of these sizes have not been signed off.
+     - 4.272 mV, from the Monte Carlo coefficients (0.67 times the prediction)

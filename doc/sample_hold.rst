@@ -198,8 +198,8 @@ Accuracy.
      - the corner where the pair gm is least, with and without the resistor's temperature
        coefficients
    * - bias resistor
-     - drawn for the reference current that gives the pair that gm at its slowest corner;
-       the current is solved from the resistor and the diode's table at each corner
+     - scaled until the pair, at gm/ID 20 at tt, has that gm at its slowest corner; the
+       current is solved from the resistor and the diode's table at each corner
      -
    * - tail currents
      - each tail (M5 W 2 um, M7 W 5 um, one finger each) at the diode's VGS, looked up at its
@@ -207,10 +207,9 @@ Accuracy.
        carry twice the current of the W 1 um diode; the pair tail's VDS is the input less the
        pair's VGS, solved together with the pair current
      -
-   * - pair and mirror
-     - least area for a random offset sigma of 0.667 mV, the mirror no narrower than a VSG
-       that leaves the pair 0.1 V of VDS at the top of the input range
-     - offset at tt; headroom at every corner
+   * - mirror width
+     - the mirror's VSG leaves the pair 0.1 V of VDS at the top of the input range
+     - every corner; ss, sf and fs at −20 °C are the tightest
    * - tail headroom
      - the pair source stays 0.1 V above VSS at the bottom of the input range
      - every corner
@@ -221,7 +220,8 @@ Accuracy.
    * - fingers
      - no finger wider than 5 um; each finger count is tried from the fewest that fit, the
        width is settled at that count's finger width, and the count whose fingers fit is
-       kept
+       kept (``python3 -m novum sizes`` on this revision settles the second stage at 46.53 um on
+       11 fingers)
      -
 
 Known limits of the sizing:
@@ -235,8 +235,12 @@ Known limits of the sizing:
 * ngspice drops the temperature coefficients of the res_xhigh_po body, so the simulated bias
   current has no resistor drift with temperature. The sizing takes the pair gm at every
   corner both with and without the coefficients and meets the lower one.
-* The buffer pair and mirror are sized for their random offset under the mirror's headroom
-  floor, as described in :doc:`equations`, with the kit's nominal mismatch coefficients.
+* The random offset of the buffer is not sized. The pair and the mirror are set by gm and
+  headroom alone, and the sizing reports a random offset sigma of 4.27 mV from the Monte
+  Carlo coefficients. Forty fixed-seed samples at tt (commit f2eeeb0) gave a mean of
+  −1.04 mV and a sigma of 2.87 mV, against the 0.667 mV sigma that the sample-error budget
+  allows. Sizing for the allocation made the mirror's gate too large to wake within the
+  sample phase after power-down, as described in :doc:`equations`.
 * Junction leakage of the hold node is not in the droop term.
 
 Sign-off
