@@ -10,7 +10,7 @@ from pathlib import Path
 from novum import benches, xschem
 from novum import equations as eq
 from novum.cells import focv_bias, focv_divider, focv_sample_hold
-from novum.cells.focv_sample_hold import MIRROR_L
+from novum.cells.focv_sample_hold import MIRROR_L, PAIR_GM_ID
 from novum.circuit import MOS
 from novum.config import Corner
 from novum.kits import kit
