@@ -100,9 +100,31 @@ The operating point of the extracted cells at ss was within 0.3 mV of the input 
 0.73 V to 0.87 V, and the error disappears without power-down. The error therefore comes
 from the wake-up at the start of each sample phase. The tails are cut in the hold, and the
 mirror's gate (about 1,160 um² of pfet_01v8_lvt gate in all) must be pulled back by the
-pair current before the buffer tracks. Keeping the first stage biased through the hold, as
-the comparator's pair is, would remove the wake-up at the cost of its current in the hold.
-That changes the phase order of the plan, so it has not been built.
+pair current before the buffer tracks.
+
+Two more attempts were made on the offset-sized buffer.
+
+* The first stage's tail M5 was left on the bias line in the hold, so that only the second
+  stage was cut. The same sign-off run on the RC-extracted cells gave −2.76 mV to −1.69 mV
+  at tt, −2.14 mV to +3.00 mV at ss, +0.86 mV to +2.02 mV at ff, −5.13 mV to −3.55 mV at sf
+  and −3.04 mV to −2.16 mV at fs, one value past the limit. The schematic netlist in the same
+  deck gave −0.79 mV to +0.43 mV at tt and −2.51 mV to −0.39 mV at sf. With a DC input of
+  0.8 V at tt, VSAH fell to 0.587 V (extracted) and 0.650 V (schematic) 1 us into the sample
+  phase and rang with a period of about 2.5 us, and the extracted cells were still 2.7 mV low
+  at the end of the phase. The mirror's pole (0.24 MHz) lies below the loop's unity-gain
+  frequency (1.08 MHz). This change alters the phase order of the plan and was not kept.
+* A larger Miller capacitor raises the pair current for the same unity-gain frequency and
+  moves the mirror's pole up. The sizing alone (not simulated) gave a pole of 0.39 MHz,
+  0.63 MHz and 0.84 MHz with the Miller capacitor at 1, 2 and 3 times the hold capacitor,
+  with a reference of 319 nA, 684 nA and 1,071 nA. The buffer draws about seven times the
+  reference (tail and sink), so even the first of these needs about 2.2 uA in the sample
+  phase, against the 2.0 uA allocation.
+
+The allocation of σ ≤ 0.667 mV, the unity-gain frequency that the tracking lag needs and
+the buffer's current allocation therefore cannot all be met with this first stage. The
+mirror cannot run in strong inversion either, because its VSG is held to the headroom at
+sf, −20 °C and 1.15 V with the input at 0.87 V. The buffer keeps its gm sizing, and the
+offset stays listed as unmet with the figure above.
 
 Output switch
 -------------

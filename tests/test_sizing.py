@@ -68,8 +68,7 @@ def test_bias_resistance_for_a_current_gives_it_back(name, coefficients):
     assert focv_bias.reference_current(devices, resistance, coefficients) == pytest.approx(0.2e-6, rel=1e-4, abs=0)
 
 
-# listed as novum:miss:buffer_random_offset
-@pytest.mark.xfail(strict=True, reason="the buffer pair and mirror are sized for gm and headroom, not for offset")
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as novum:miss:buffer_random_offset")
 def test_buffer_offset_meets_its_allocation(asi_result):
     figures = asi_result.figures[focv_sample_hold.NAME]
     assert figures["offset_sigma_mv"] <= focv_sample_hold.SIGMA * 1e3 * (1 + 1e-3)
