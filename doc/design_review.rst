@@ -41,21 +41,28 @@ testbench yet, and the finding stands in signoff/pending until it has.
      - comparator_offset at tt over 40 seeds, about 21 mV with a W 4 L 1 pfet_01v8_lvt
        mirror
      - pair and mirror sized together from measured mismatch coefficients, aiming at 8 mV
-     - not built yet (comparator)
+     - mismatch coefficients from a fixed-seed Monte Carlo of pairs at two sizes
+       (novum/mismatch.py, :doc:`mismatch`), checked at a third size in
+       tests/test_mismatch.py; comparator_areas in novum/equations.py; not built yet
+       (comparator, row comparator_offset)
    * - R4
      - VSAH and sample-error budgets had no random term
      - medium
      - 300-sample VSAH run, 3 sigma about 16 mV
      - random allocations added; buffer pair and mirror to be sized for sigma at most
        0.7 mV, divider units of res_xhigh_po_1p41
-     - not built yet (the buffer is sized for gm and headroom only; the random-offset
-       sizing and the 300-sample run follow)
+     - the sizing reports the buffer's random offset, and ``python3 -m novum offset``
+       measures it over 40 seeds; the allocation is not met and stays listed as
+       novum:miss:buffer_random_offset with three attempts in :doc:`equations`; divider
+       units of res_xhigh_po_1p41 (:doc:`divider`); the 300-sample runs are not made yet
    * - R5
      - the width-from-ID fault could pass the prediction comparison
      - medium
      - tables swept at W = 1 um make ID and ID/W the same number
      - tables at a reference width of 5 um; gm and Cgg of every device compared
-     - tables at W = 5 um (novum.tables); the fault and the comparison are not built yet
+     - tables at widths from 0.42 um to 5 um (:doc:`tables`); the prediction comparison
+       (:doc:`predictions`) and the fault width_from_id in signoff/focv_asi.toml, which
+       must fail it
    * - R6
      - block testbenches need real bias and phases
      - medium
@@ -69,15 +76,18 @@ testbench yet, and the finding stands in signoff/pending until it has.
      - medium
      - predicted droop over 3.3 us at ff, 70 C is about 9 uV
      - droop compared as a rate over a hold stretched to 1 ms
-     - not built yet (prediction comparison)
+     - the droop rate over a hold stretched to 1 ms at ff, 70 C in the prediction comparison
+       (:doc:`predictions`); the simulated rate is mostly the gmin of ngspice across the
+       junctions, and the channel term stays listed as novum:miss:droop_channel
    * - R8
      - a buffer output parked at VSS slews every sample
      - medium
      - at tt each sample started with about 2.5 us of recovery
      - the buffer output is held at VIN by a switch during hold (MKN and MKP in
-       focv_sample_hold); with the tails cut, the second stage gate is pulled to VPV (M8
+       focv_sample_hold); with the tails cut, the second stage gate is pulled to VDD (M8
        in focv_buffer) so the output stage cannot fight that switch
-     - row sample_error at every corner; the settling prediction is not built yet
+     - row sample_error at every corner; the settling prediction from the parked state in the
+       prediction comparison (:doc:`predictions`)
    * - R9
      - pfet_01v8_lvt off-current breaks the supply budget at ff
      - medium
@@ -89,7 +99,9 @@ testbench yet, and the finding stands in signoff/pending until it has.
      - medium
      - effective width 0.271 um at w = 0.35 um, 516 kohm against 400 kohm
      - resistance computed from the model's own width, length and head terms
-     - tests/test_kit.py (effective width and read-back against ngspice)
+     - the kit read-back of 0.35 um and 1.41 um units and a 20 x 20 um MIM capacitor at
+       nominal, high and low (``python3 -m novum readback``, :doc:`divider`); the
+       divider-current prediction (:doc:`predictions`)
    * - C1
      - turning the output switch on collapses the controller's own supply
      - high
