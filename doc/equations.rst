@@ -37,10 +37,8 @@ takes the floor and the pair takes the variance that is left.
    * - σ
      - the buffer's random-offset allocation, or the comparator's budget
 
-The kit's nominal coefficients are read from its global model parameters. The models shift
-the threshold of each device by sw_mm_vth0/√(W·L), so a pair differs by √2 times that
-(7.72 mV·um for nfet_01v8_lvt, 15.40 mV·um for pfet_01v8_lvt). The oxide mismatch line of
-the models is commented out, so the nominal abeta is zero.
+The Monte Carlo coefficients and their ratio to the kit's nominal ones are given in
+:doc:`mismatch`.
 
 Comparator offset budget
 ------------------------

@@ -305,30 +305,6 @@ def test_missing_model_bin_fails(monkeypatch, tmp_path):
 
 # mismatch
 
-def test_nominal_mismatch_against_the_model_file():
-    # the models give each device sw_mm_vth0 / sqrt(W L): 5.456 and 10.89 mV um, a pair sqrt(2) times that
-    found = kit.nominal_mismatch()
-    assert set(found) == set(kit.MOSFETS)
-    assert found[kit.NMOS_LVT].avt == pytest.approx(7.7159e-3, rel=1e-4)
-    assert found[kit.PMOS_LVT].avt == pytest.approx(15.4008e-3, rel=1e-4)
-    assert all(value.abeta == 0.0 and value.rho == 0.0 for value in found.values())
-
-
-def test_nominal_mismatch_refuses_another_device():
-    with pytest.raises(kit.KitError):
-        kit.nominal_mismatch(["nokit_nfet"])
-
-
-def test_nominal_mismatch_with_a_garbled_coefficient_fails(monkeypatch, tmp_path):
-    real = (kit.library().parent / "continuous/models_global.spice").read_text()
-    garbled = real.replace("sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02",
-                           "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02x")
-    assert garbled != real
-    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, {"continuous/models_global.spice": garbled})))
-    with pytest.raises(SpiceError):
-        kit.nominal_mismatch()
-
-
 def test_mismatch_section_of_the_library():
     assert kit.model_lines("tt", mismatch=True)[0].endswith(" tt_mm")
     assert kit.model_lines("ff")[0].endswith(" ff")

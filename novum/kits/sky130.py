@@ -511,32 +511,3 @@ def check_readback(rows: list[tuple[str, float, float]], tolerance: float = 0.01
     if misses:
         raise KitError("kit read-back off by more than "
                        f"{tolerance:.0%}: " + "; ".join(misses))
-
-
-# mismatch
-
-@dataclass(frozen=True)
-class Mismatch:
-    avt: float
-    abeta: float
-    rho: float
-
-
-def nominal_mismatch(devices=MOSFETS) -> dict[str, Mismatch]:
-    """The kit's own pair coefficients: avt in V um, abeta in um.
-
-    The models shift each device's threshold by sw_mm_vth0 / sqrt(W L), so
-    the two devices of a pair differ by sqrt(2) times that. Their oxide
-    mismatch line is commented out, so abeta is zero.
-    """
-    values = scope("nom", "tt", {})
-    factor = values.value("mismatch_factor")
-    found = {}
-    for device in devices:
-        if device not in MOSFETS:
-            raise KitError(f"no mismatch coefficient for {device}")
-        per_device = values.value(f"sw_mm_vth0_{model_name(device)}") * factor
-        if not per_device > 0:
-            raise KitError(f"{device}: threshold mismatch coefficient {per_device}")
-        found[device] = Mismatch(math.sqrt(2) * per_device, 0.0, 0.0)
-    return found
