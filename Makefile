@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m novum cells)
 LAYOUTS := $(shell $(PYTHON) -m novum cells --layout)
 BENCHES := $(shell $(PYTHON) -m novum benches)
 
-.PHONY: all views netlists gds test signoff results clean commit-views
+.PHONY: all views netlists gds test predictions signoff results clean commit-views
 
 all: tables netlists gds spot-check
 
@@ -33,6 +33,10 @@ gds: $(patsubst %,build/gds/%.gds,$(LAYOUTS))
 test: tables mismatch
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet -e ".[test]"
 	$(PYTHON) -m pytest -q
+
+# fails while any figure is off by more than 20 % or cannot be simulated
+predictions: tables
+	$(PYTHON) -m novum predictions --pv $(PV) --limits $(LIMITS) --tables $(TABLE_DIR)
 
 signoff: all
 	signoff run signoff/focv_asi.toml

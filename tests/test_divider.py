@@ -365,5 +365,7 @@ def test_divider_current_against_ngspice(asi_result, tmp_path):
 
 
 def test_unknown_prediction_fails(capsys):
-    assert cli.main(["predictions", "--pv", str(ROOT / "pv" / "asi.toml"), "--limits", str(LIMITS), "nokit"]) == 1
-    assert "unknown prediction nokit" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["predictions", "--pv", str(ROOT / "pv" / "asi.toml"), "--limits", str(LIMITS), "--figures", "nokit"])
+    assert stop.value.code != 0
+    assert "invalid choice: 'nokit'" in capsys.readouterr().err

@@ -3,17 +3,19 @@
 from __future__ import annotations
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from novum import benches
+from novum import benches, spice
 from novum import equations as eq
 from novum.cells import focv_bias as bias
-from novum.circuit import MOS, Cell
+from novum.circuit import MOS, Cell, Instance
+from novum.config import Corner
 from novum.gates import DELAY_N, DELAY_P, LOGIC_N, LOGIC_P, inverter, nand, switch
 from novum.kits import kit
 from novum.sizing import (SWITCH_VDS, Design, Devices, SizingError, channel_charge, finger_width, fingers,
-                          off_current, overlap_per_width, solve_width)
+                          matched, mismatch_coefficients, off_current, overlap_per_width, solve_width)
 from novum.xschem import Part, write_testbench
 
 NAME = "focv_sample_hold"
@@ -33,6 +35,8 @@ LAG = 1.0e-3
 INJECTION = 0.7e-3
 DROOP = 0.1e-3
 KICK = 0.5e-3
+RANDOM_OFFSET = 2.0e-3
+SIGMA = RANDOM_OFFSET / 3
 
 # design choices
 PAIR_L, MIRROR_L = 4.0, 2.0
@@ -123,6 +127,18 @@ def comparator_kick(devices: Devices) -> float:
     """
     nmos = devices[kit.NMOS_LVT]
     return overlap_per_width(nmos, finger_width(KICK_PAIR)) * KICK_PAIR.w * devices.corner.vdd / 4
+
+
+def offset_devices(devices: Devices, resistance: float, pair: MOS, mirror: MOS,
+                   coefficients: dict) -> tuple[eq.Matched, eq.Matched]:
+    """Mismatch and gm/ID of the pair and the mirror at the middle of the input range."""
+    middle = (SAMPLE_LOW + SAMPLE_HIGH) / 2
+    current, vgs = pair_bias(devices, resistance, pair, middle)
+    vsg = devices.vgs(kit.PMOS_LVT, current / mirror.w, MIRROR_L, finger_width(mirror))
+    pair_gm_id = devices[kit.NMOS_LVT].value("GM/ID", PAIR_L, finger_width(pair), vgs, 0.3)
+    mirror_gm_id = devices[kit.PMOS_LVT].value("GM/ID", MIRROR_L, finger_width(mirror), vsg, vsg)
+    return (matched(coefficients[kit.NMOS_LVT], pair_gm_id),
+            matched(coefficients[kit.PMOS_LVT], mirror_gm_id))
 
 
 def size(design: Design) -> None:
@@ -224,6 +240,14 @@ def size(design: Design) -> None:
     else:
         raise SizingError(f"mirror width does not meet its own fingers at {mirror_w:.1f} um")
     figures.update(mirror_w=mirror.w, tail_vds=margins)
+
+    # random offset of the sized pair and mirror, which the sizing reports but does not meet
+    pair_matched, mirror_matched = offset_devices(typical, resistance, pair, mirror,
+                                                  mismatch_coefficients(typical.folder))
+    sigma = eq.pair_offset(pair_matched, pair.w * pair.l, mirror_matched, mirror.w * mirror.l)
+    figures.update(offset_sigma_mv=sigma * 1e3, pair_gm_id=pair_matched.gm_id, mirror_gm_id=mirror_matched.gm_id,
+                   mirror_share=eq.offset_weight(mirror_matched, pair_matched.gm_id) / (mirror.w * mirror.l)
+                   / sigma ** 2)
 
     # second stage for zero systematic offset at tt
     current = pair_bias(typical, resistance, pair, middle)[0]
@@ -354,3 +378,47 @@ def sample(folder: Path) -> Path:
 
 def testbenches(design: Design, folder: Path) -> list[Path]:
     return [sample(folder)]
+
+
+# random offset
+
+OFFSET_INPUT = 0.8
+
+
+def offset_deck(design: Design, corner: Corner, seed: int) -> str:
+    """focv_buffer in unity feedback with focv_bias, enabled, at the corner's models with mismatch.
+
+    rndseed in .spiceinit leaves the mismatch draw different on every run,
+    so the seed is given as an option of the deck.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SizingError(f"seed {seed!r}: a positive integer is needed")
+    bias_cell, buffer_cell = bias.build(design), buffer(design.sizes[NAME])
+    return "\n".join([
+        f"* focv_buffer random offset at {corner.name} with mismatch",
+        *kit.model_lines(corner.process, corner.res, corner.cap, mismatch=True),
+        f".option seed={seed}",
+        f".temp {corner.temp:g}",
+        bias_cell.spice(),
+        buffer_cell.spice(),
+        f"vdd VDD 0 {corner.vdd:g}",
+        f"vin VIN 0 {OFFSET_INPUT:g}",
+        Instance("BIAS", bias_cell, {"VDD": "VDD", "NBIAS": "NBIAS", "VSS": "0"}).spice(),
+        Instance("B", buffer_cell, {"VDD": "VDD", "INP": "VIN", "INN": "OUT", "OUT": "OUT", "TAIL": "NBIAS",
+                                    "EN": "VDD", "VSS": "0"}).spice(),
+        ".control", "op", "let offset = v(OUT) - v(VIN)", "print offset", "quit 0", ".endc", ".end", ""])
+
+
+def random_offset(design: Design, corner: Corner, seeds: list[int], folder: Path,
+                  workers: int = 1) -> dict[int, float]:
+    """Offset in V of the buffer for each mismatch seed, one run folder a seed."""
+    if not seeds or len(set(seeds)) != len(seeds):
+        raise SizingError(f"seeds {seeds}: none or repeated")
+    for seed in seeds:
+        offset_deck(design, corner, seed)
+    def run(seed: int) -> float:
+        output = kit.ngspice(offset_deck(design, corner, seed), Path(folder) / f"seed{seed}", "offset")
+        return spice.printed(output, "offset")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(seeds, pool.map(run, seeds)))

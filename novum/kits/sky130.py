@@ -21,12 +21,13 @@ Known weaknesses of the models, noted once:
 
 from __future__ import annotations
 
+import math
 import os
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from novum import spice
+from novum import equations, spice
 from novum.spice import Scope, SpiceError
 
 NAME = "sky130"
@@ -36,6 +37,7 @@ PREFIX = "sky130_fd_pr__"
 
 # model sections and the resistor and capacitor levels of the parameter files
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MISMATCH_SUFFIX = "_mm"
 LEVELS = ("nom", "high", "low")
 
 # devices
@@ -82,6 +84,9 @@ set num_threads=1
 set rndseed=1
 """
 
+# ngspice's default gmin in S, which its BSIM4 code places across every source and drain junction
+GMIN = 1e-12
+
 
 class KitError(SpiceError):
     pass
@@ -108,11 +113,11 @@ def model_file(name: str) -> Path:
     return path
 
 
-def model_lines(process: str, res: str = "nom", cap: str = "nom") -> list[str]:
-    """Deck lines that load the models of one corner."""
+def model_lines(process: str, res: str = "nom", cap: str = "nom", mismatch: bool = False) -> list[str]:
+    """Deck lines that load the models of one corner, with device mismatch when asked."""
     if process not in PROCESSES:
         raise KitError(f"unknown process {process}, expected one of {PROCESSES}")
-    lines = [f".lib {library()} {process}"]
+    lines = [f".lib {library()} {process}{MISMATCH_SUFFIX if mismatch else ''}"]
 
     # resistor and capacitor corners override the nominal ones of the process section
     for kind, level in (("res", res), ("cap", cap)):
@@ -148,6 +153,14 @@ DIFFUSION = {
     "sb": "0",
     "sd": "0",
 }
+
+
+def diffusion(side: str, w: float, nf: int = 1) -> tuple[float, float]:
+    """Area in um2 and perimeter in um that the symbol writes for the source (s) or drain (d)."""
+    if side not in ("s", "d") or w <= 0 or nf < 1:
+        raise KitError(f"diffusion of side {side} at W {w} nf {nf}")
+    values = Scope({"w": repr(w), "nf": str(nf)})
+    return values.evaluate(DIFFUSION[f"a{side}"]), values.evaluate(DIFFUSION[f"p{side}"])
 
 
 def mos_instance(name: str, nets: list[str], device: str, w: float, l: float, nf: int = 1) -> str:
@@ -266,6 +279,79 @@ def subcircuit(file: str, name: str) -> spice.Subcircuit:
     return spice.subcircuit(model_file(file), name)
 
 
+# MOS junctions
+
+@dataclass
+class Junction:
+    """Source or drain junction terms of one model bin, SI units as in the model card."""
+
+    model: str
+    area: float
+    sidewall: float
+    gate_edge: float
+    emission: float
+    exponent: float
+    tnom: float
+    edge_width: float
+    perimeter_mode: int
+
+    def saturation(self, area_um2: float, perimeter_um: float, nf: int = 1) -> float:
+        """Saturation current at tnom of a diffusion of the given area and perimeter.
+
+        With permod 1 the perimeter includes the edge under the gate, which
+        the model takes out and counts with its own density.
+        """
+        edge = self.edge_width * nf
+        sidewall = perimeter_um * 1e-6 - (edge if self.perimeter_mode == 1 else 0.0)
+        return area_um2 * 1e-12 * self.area + max(sidewall, 0.0) * self.sidewall + edge * self.gate_edge
+
+
+# BSIM4 defaults of the source junction terms, and the names of the drain ones
+JUNCTION_DEFAULTS = {"jss": 1e-4, "jsws": 0.0, "jswgs": 0.0, "njs": 1.0, "xtis": 3.0}
+DRAIN_TERMS = {"jss": "jsd", "jsws": "jswd", "jswgs": "jswgd", "njs": "njd", "xtis": "xtid"}
+
+
+@lru_cache(maxsize=None)
+def fet_models(root: str, device: str) -> spice.Subcircuit:
+    return subcircuit("models_fet.spice", model_name(device))
+
+
+def model_bin(device: str, l: float, w: float) -> tuple[str, dict[str, str]]:
+    """Model card of the bin that holds a finger of w by l um."""
+    if device not in MOSFETS:
+        raise KitError(f"not a MOS device: {device}")
+    found = []
+    for name, card in fet_models(str(pdk_root()), device).models.items():
+        try:
+            lmin, lmax, wmin, wmax = (spice.value(card[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
+        except (KeyError, ValueError):
+            continue
+        if lmin - 1e-6 <= l < lmax - 1e-6 and wmin - 1e-6 <= w < wmax - 1e-6:
+            found.append((name, card))
+    if len(found) != 1:
+        raise KitError(f"{len(found)} model bins of {device} hold L {l} W {w}")
+    return found[0]
+
+
+def junction(device: str, l: float, w: float, process: str = "tt", side: str = "s") -> Junction:
+    """Junction terms of the source (s) or drain (d) of a finger of w by l um."""
+    if side not in ("s", "d"):
+        raise KitError(f"junction side {side}")
+    name, card = model_bin(device, l, w)
+    values = Scope(card, corner_params(str(pdk_root()), "nom", process))
+
+    def term(key: str, default: float) -> float:
+        return values.value(key) if key in card else default
+
+    # the drain terms fall back on the source ones, dwj on dwc
+    source = {key: term(key, default) for key, default in JUNCTION_DEFAULTS.items()}
+    if side == "d":
+        source = {key: term(DRAIN_TERMS[key], value) for key, value in source.items()}
+    width_offset = term("dwj", term("dwc", 0.0))
+    return Junction(name, source["jss"], source["jsws"], source["jswgs"], source["njs"], source["xtis"],
+                    term("tnom", 27.0), w * 1e-6 - 2 * width_offset, int(term("permod", 1)))
+
+
 # res_xhigh_po
 
 @dataclass
@@ -285,8 +371,7 @@ class Resistor:
     def value(self, temp: float | None = None) -> float:
         if temp is None:
             return sum(part[1] for part in self.parts)
-        return sum(r * (1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2)
-                   for _, r, tc1, tc2, tnom in self.parts)
+        return equations.resistance_at([part[1:] for part in self.parts], temp)
 
 
 def resistor(width: float, length: float, corner: str = "nom", process: str = "tt") -> Resistor:
