@@ -10,12 +10,12 @@ from pathlib import Path
 from novum import benches, xschem
 from novum import equations as eq
 from novum.cells import focv_bias, focv_divider, focv_sample_hold
-from novum.cells.focv_sample_hold import MIRROR_L, PAIR_GM_ID
+from novum.cells.focv_sample_hold import MIRROR_L, PAIR_GM_ID, SAMPLE_HIGH, SAMPLE_LOW
 from novum.circuit import MOS
 from novum.config import Corner
 from novum.kits import kit
 from novum.netlist import NetlistError, netlist
-from novum.sizing import SWITCH_VDS, Design, Devices, SizingError, finger_width
+from novum.sizing import SWITCH_VDS, Design, Devices, SizingError, finger_width, rounded_width
 from novum.spice import SpiceError, measured, printed
 from novum.xschem import write_hierarchy
 
@@ -37,7 +37,6 @@ DROOP_CORNER = "ff"
 DROOP_HOLD = 1e-3
 DROOP_STEPS = 200
 
-# the pair is predicted at the point it was sized for, the other devices at their drawn widths
 BIASED = {
     "MD": ("xbias.xmd", kit.NMOS),
     "M1": ("xsh.xxb.xm1", kit.NMOS_LVT),
@@ -49,6 +48,10 @@ BIASED = {
     "M7": ("xsh.xxb.xm7", kit.NMOS),
 }
 INPUTS = ("M1", "M2")
+SWITCHES = {"MGP": ("xsh.xmgp", kit.PMOS_LVT)}
+
+# every device whose width the sizing takes from a current and an ID/W
+CAPACITANCES = ("M1", "M2", "M3", "M4", "M6", "MGP")
 
 FIGURES = ("gm", "cgg", "settling", "droop", "leakage", "divider", "injection")
 
@@ -213,15 +216,75 @@ def predicted_gm(devices: Devices, name: str, bias: Bias) -> float:
     return table.value("GM/ID", bias.size.l, finger_width(bias.size), bias.vgs, bias.vds) * bias.current
 
 
-def predicted_cgg(devices: Devices, bias: Bias) -> float:
-    """Gate capacitance of an input device at its design point.
+def mirror_design(design: Design) -> MOS:
+    """Mirror at its headroom floor, rounded up to whole 0.1 um as the sizing draws it.
 
-    The width is the pair current over the ID/W of the design point, not the
-    drawn width, so an error in the width equation shows here.
+    The floor is the largest at any corner of the pair current at the top of
+    the input range over ID/W at the highest VSG that leaves the pair its
+    headroom. The current over ID/W is written out here rather than taken
+    from the sizing, so that a fault in the sizing's width equation is not
+    shared by its prediction.
     """
-    vgs, density = design_point(devices, bias)
-    table = devices[bias.device]
-    return table.value("CGG/W", bias.size.l, finger_width(bias.size), vgs, bias.vds) * bias.current / density
+    sizes = design.sizes[focv_sample_hold.NAME]
+    limits = focv_sample_hold.mirror_limits(design.corners, design.bias_resistance, sizes.pair)
+
+    def floor(width: float) -> float:
+        return max(current / devices[kit.PMOS_LVT].value("ID/W", MIRROR_L, width, vsg, vsg)
+                   for devices, current, vsg in limits)
+
+    return rounded_width(floor, 1.0, MIRROR_L)
+
+
+def second_design(design: Design, devices: Devices) -> tuple[float, float, float]:
+    """Width of M6 at its design point, with the VSG and VSD of that point.
+
+    The point follows the mirror of mirror_design, and the drawn finger width
+    of M6 is only a table coordinate.
+    """
+    sizes = design.sizes[focv_sample_hold.NAME]
+    mirror = mirror_design(design)
+    vsg, drain, current = focv_sample_hold.second_point(devices, design.bias_resistance, sizes.pair, mirror)
+    density = devices[kit.PMOS_LVT].value("ID/W", sizes.second.l, finger_width(sizes.second), vsg, drain)
+    return eq.second_stage_width(mirror.w, density, current), vsg, drain
+
+
+def gate_width(design: Design) -> float:
+    """Gate PMOS width that gives the gate its share of the lag time constant on the hold capacitor."""
+    sizes = design.sizes[focv_sample_hold.NAME]
+    slope = eq.input_slope(SAMPLE_LOW, SAMPLE_HIGH, focv_sample_hold.SAMPLE_FREQUENCY)
+    resistance = focv_sample_hold.GATE_SHARE * eq.lag_time(focv_sample_hold.LAG, slope) / (
+        design.figures[focv_sample_hold.NAME]["hold_pf"] * 1e-12)
+    conductance = min(focv_sample_hold.gate_conductance(devices, SAMPLE_LOW, finger_width(sizes.gate_p))
+                      for devices in design.corners)
+    return max(kit.FINGER_WIDTH, eq.on_width(resistance, conductance))
+
+
+def predicted_cgg(design: Design, devices: Devices, name: str, biased: dict[str, Bias], level: float) -> float:
+    """Gate capacitance at the operating point, Cgg/W from the tables times the design-point width.
+
+    No drawn width enters, so an error in a width equation shows here. MGP is
+    on with its gate at VSS and no current, and is taken at the table's
+    lowest VDS.
+    """
+    sizes = design.sizes[focv_sample_hold.NAME]
+    if name in INPUTS:
+        bias = biased[name]
+        vgs, density = design_point(devices, bias)
+        table = devices[bias.device]
+        return table.value("CGG/W", bias.size.l, finger_width(bias.size), vgs, bias.vds) * bias.current / density
+    table = devices[kit.PMOS_LVT]
+    if name in ("M3", "M4"):
+        mirror = mirror_design(design)
+        current = biased[name].current
+        vsg = devices.vgs(kit.PMOS_LVT, current / mirror.w, MIRROR_L, finger_width(mirror))
+        return table.value("CGG/W", MIRROR_L, finger_width(mirror), vsg, vsg) * mirror.w
+    if name == "M6":
+        width, vsg, drain = second_design(design, devices)
+        return table.value("CGG/W", sizes.second.l, finger_width(sizes.second), vsg, drain) * width
+    if name == "MGP":
+        size = sizes.gate_p
+        return table.value("CGG/W", size.l, finger_width(size), level, SWITCH_VDS) * gate_width(design)
+    raise PredictionError(f"no capacitance prediction for {name}")
 
 
 def operating_deck(cells: list[str], where: Corner, level: float) -> str:
@@ -230,33 +293,34 @@ def operating_deck(cells: list[str], where: Corner, level: float) -> str:
                         cells, f"{level:g}"),
              f"vclk CLK 0 {where.vdd:g}",
              ".control", "set num_threads=1", "op"]
-    for name, (instance, device) in BIASED.items():
+    for name, (instance, device) in {**BIASED, **SWITCHES}.items():
         probe = kit.device_probe(instance, device)
         label = name.lower()
-        lines += [f"let {label}_gm = {probe}[gm]",
-                  f"let {label}_cgg = {probe}[cgg] + {probe}[cgso] + {probe}[cgdo] + {probe}[cgbo]",
-                  f"print {label}_gm {label}_cgg"]
+        lines.append(f"let {label}_cgg = {probe}[cgg] + {probe}[cgso] + {probe}[cgdo] + {probe}[cgbo]")
+        if name in BIASED:
+            lines += [f"let {label}_gm = {probe}[gm]", f"print {label}_gm {label}_cgg"]
+        else:
+            lines.append(f"print {label}_cgg")
     lines += ["quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def operating_point(design: Design, cells: list[str], folder: Path) -> list[Prediction]:
-    """gm of every biased transistor and Cgg of every input device at tt, VIN in the middle."""
+    """gm of every biased transistor and Cgg of every device sized from ID/W, at tt with VIN in the middle."""
     devices = corner_tables(design, TYPICAL)
     try:
         predicted = biases(design, devices, LEVEL)
-    except SizingError as error:
+        gms = {name: predicted_gm(devices, name, predicted[name]) for name in BIASED}
+        capacitances = {name: predicted_cgg(design, devices, name, predicted, LEVEL) for name in CAPACITANCES}
+    except (SizingError, ValueError) as error:
         raise PredictionError(f"bias prediction: {error}") from error
-    names = [f"{name.lower()}_{quantity}" for name in BIASED for quantity in ("gm", "cgg")]
+    names = [f"{name.lower()}_gm" for name in BIASED] + [f"{name.lower()}_cgg" for name in CAPACITANCES]
     values = run(operating_deck(cells, devices.corner, LEVEL), Path(folder), f"op_{TYPICAL}", names)
-    found = []
-    for name, (instance, _) in BIASED.items():
-        found.append(Prediction(f"gm of {instance}", "uS", predicted_gm(devices, name, predicted[name]) * 1e6,
-                                values[f"{name.lower()}_gm"] * 1e6))
-    for name in INPUTS:
-        instance = BIASED[name][0]
-        found.append(Prediction(f"Cgg of {instance}", "fF", predicted_cgg(devices, predicted[name]) * 1e15,
-                                values[f"{name.lower()}_cgg"] * 1e15))
+    instances = {name: instance for name, (instance, _) in {**BIASED, **SWITCHES}.items()}
+    found = [Prediction(f"gm of {instances[name]}", "uS", gms[name] * 1e6, values[f"{name.lower()}_gm"] * 1e6)
+             for name in BIASED]
+    found += [Prediction(f"Cgg of {instances[name]}", "fF", capacitances[name] * 1e15,
+                         values[f"{name.lower()}_cgg"] * 1e15) for name in CAPACITANCES]
     return found
 
 

@@ -180,6 +180,17 @@ def solve_width(width_for, start: float, length: float, tolerance: float = 1e-6)
     return MOS(round(round(width / count, 2) * count, 6), length, count)
 
 
+def rounded_width(width_for, start: float, length: float) -> MOS:
+    """Narrowest device on whole 0.1 um whose own fingers carry width_for(finger width)."""
+    width = math.ceil(solve_width(width_for, start, length).w * 10) / 10
+    for _ in range(10):
+        device = fingers(width, length)
+        if width_for(finger_width(device)) <= device.w + 1e-9:
+            return device
+        width += 0.1
+    raise SizingError(f"width at L {length} does not meet its own fingers at {width:.1f} um")
+
+
 def charge_switch(corners: list[Devices], leaky: Devices, device: str, capacitance: float, k: float,
                   time: float, on_fraction: float, allocation: float,
                   settle: float = 0.01) -> tuple[MOS, dict]:

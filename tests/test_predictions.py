@@ -1,3 +1,5 @@
+import copy
+import dataclasses
 import math
 
 import pytest
@@ -120,12 +122,14 @@ def test_unknown_figure_is_refused(asi_result, tmp_path):
 
 # garbled or missing simulation output
 
-OPERATING = "".join(f"{name.lower()}_gm = 4e-06\n{name.lower()}_cgg = 3e-14\n" for name in predictions.BIASED)
+OPERATING = "".join(f"{name.lower()}_gm = 4e-06\n{name.lower()}_cgg = 3e-14\n" for name in predictions.BIASED) \
+    + "mgp_cgg = 2e-15\n"
 
 
 @pytest.mark.parametrize("output", ["", OPERATING.replace("m7_gm = 4e-06\n", ""),
                                     OPERATING.replace("m1_cgg = 3e-14", "m1_cgg = nan"),
-                                    OPERATING.replace("md_gm = 4e-06", "md_gm = 4e-06x")])
+                                    OPERATING.replace("md_gm = 4e-06", "md_gm = 4e-06x"),
+                                    OPERATING.replace("mgp_cgg = 2e-15\n", "")])
 def test_garbled_operating_point_fails(asi_result, tmp_path, monkeypatch, output):
     monkeypatch.setattr(predictions.kit, "ngspice", lambda deck, folder, stem: output)
     with pytest.raises(PredictionError):
@@ -135,7 +139,7 @@ def test_garbled_operating_point_fails(asi_result, tmp_path, monkeypatch, output
 def test_operating_point_reads_every_device(asi_result, tmp_path, monkeypatch):
     monkeypatch.setattr(predictions.kit, "ngspice", lambda deck, folder, stem: OPERATING)
     found = predictions.operating_point(asi_result, [], tmp_path)
-    assert len(found) == len(predictions.BIASED) + len(predictions.INPUTS)
+    assert len(found) == len(predictions.BIASED) + len(predictions.CAPACITANCES)
 
 
 @pytest.mark.parametrize("output", ["", "settle_ns = nan\n", "settle_ns = 2e3x\n",
@@ -166,6 +170,77 @@ def test_settling_prediction_against_a_hand_calculation(asi_result):
             + (figures["gate_r_kohm"] * 1e3 * hold + miller / (figures["pair_gm_us"]["tt (no tc)"] * 1e-6))
             * math.log(100))
     assert predictions.settling_time(asi_result, devices, predictions.LEVEL) == pytest.approx(hand, rel=0.01)
+
+
+def test_widths_from_the_design_points_meet_the_drawn_widths(asi_result):
+    sizes = asi_result.sizes[predictions.focv_sample_hold.NAME]
+    devices = predictions.corner_tables(asi_result, "tt")
+    assert predictions.mirror_design(asi_result) == sizes.mirror
+
+    # solve_width rounds each finger to 10 nm
+    width = predictions.second_design(asi_result, devices)[0]
+    assert width == pytest.approx(sizes.second.w, abs=0.005 * sizes.second.nf)
+    assert predictions.gate_width(asi_result) == pytest.approx(sizes.gate_p.w, abs=0.005 * sizes.gate_p.nf)
+
+
+def test_mirror_floor_against_a_hand_calculation(asi_result):
+    # pair current at VIN 0.87 V over ID/W at VDD - (0.87 V - VGS) - 0.1 V, widest corner, next 0.1 um
+    sizes = asi_result.sizes[predictions.focv_sample_hold.NAME]
+    floor = 0.0
+    for devices in asi_result.corners:
+        current, vgs = predictions.focv_sample_hold.pair_bias(devices, asi_result.bias_resistance, sizes.pair, 0.87)
+        vsg = devices.corner.vdd - (0.87 - vgs) - 0.1
+        floor = max(floor, current / devices["pfet_01v8_lvt"].value("ID/W", 2.0, sizes.mirror.w / sizes.mirror.nf,
+                                                                    vsg, vsg))
+    assert predictions.mirror_design(asi_result).w == pytest.approx(math.ceil(floor * 10) / 10, abs=1e-9)
+
+
+def test_mirror_floor_takes_the_widest_corner_in_either_order(asi_result, monkeypatch):
+    devices = predictions.corner_tables(asi_result, "tt")
+    narrow, wide = (devices, 1e-7, 0.5), (devices, 2e-7, 0.5)
+    found = []
+    for limits in ([narrow, wide], [wide, narrow]):
+        monkeypatch.setattr(predictions.focv_sample_hold, "mirror_limits", lambda *_, limits=limits: limits)
+        found.append(predictions.mirror_design(asi_result).w)
+    monkeypatch.setattr(predictions.focv_sample_hold, "mirror_limits", lambda *_: [wide])
+    assert found[0] == found[1] == predictions.mirror_design(asi_result).w
+
+
+def test_gate_width_takes_the_least_conductance_in_either_order(asi_result):
+    reverse = copy.copy(asi_result)
+    reverse.corners = list(reversed(asi_result.corners))
+    assert predictions.gate_width(reverse) == predictions.gate_width(asi_result)
+
+
+def test_second_stage_cgg_against_a_hand_calculation(asi_result):
+    # the sink current over ID/W at the mirror's VSG, times Cgg/W at the same point
+    sizes = asi_result.sizes[predictions.focv_sample_hold.NAME]
+    devices = predictions.corner_tables(asi_result, "tt")
+    bias = predictions.biases(asi_result, devices, predictions.LEVEL)
+    current = predictions.focv_bias.copy_current(devices, asi_result.bias_resistance, sizes.sink, 0.8)
+    vsg = bias["M3"].vgs
+    table = devices["pfet_01v8_lvt"]
+    finger = sizes.second.w / sizes.second.nf
+    width = current / table.value("ID/W", 2.0, finger, vsg, 1.2 - 0.8)
+    hand = table.value("CGG/W", 2.0, finger, vsg, 1.2 - 0.8) * width
+    predicted = predictions.predicted_cgg(asi_result, devices, "M6", bias, predictions.LEVEL)
+    assert predicted == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, field", [("M3", "mirror"), ("M6", "second"), ("MGP", "gate_p")])
+def test_predicted_cgg_does_not_follow_a_doubled_width(asi_result, name, field):
+    # the same fingers repeated twice, so the table point stays and only the drawn width is wrong
+    sizes = asi_result.sizes[predictions.focv_sample_hold.NAME]
+    size = getattr(sizes, field)
+    wide = copy.copy(asi_result)
+    wide.sizes = {**asi_result.sizes, predictions.focv_sample_hold.NAME: dataclasses.replace(
+        sizes, **{field: predictions.MOS(2 * size.w, size.l, 2 * size.nf)})}
+    devices = predictions.corner_tables(asi_result, "tt")
+    found = []
+    for design in (asi_result, wide):
+        bias = predictions.biases(design, devices, predictions.LEVEL)
+        found.append(predictions.predicted_cgg(design, devices, name, bias, predictions.LEVEL))
+    assert found[1] == pytest.approx(found[0], rel=1e-9)
 
 
 @pytest.fixture(scope="module")
@@ -264,7 +339,7 @@ def compared(asi_result, tmp_path_factory):
 @pytest.mark.slow
 def test_gm_and_cgg_agree_with_the_operating_point(compared):
     found = [item for name, item in compared.items() if name.startswith(("gm of", "Cgg of"))]
-    assert len(found) == len(predictions.BIASED) + len(predictions.INPUTS)
+    assert len(found) == len(predictions.BIASED) + len(predictions.CAPACITANCES)
     predictions.check(found)
 
 

@@ -89,6 +89,18 @@ def test_solve_width_finds_the_width_at_its_own_fingers():
         sizing.solve_width(lambda finger: 3.0 / finger, 1.0, 2.0)
 
 
+@pytest.mark.parametrize("needed, drawn", [(6.61, 6.7), (6.7, 6.7), (6.7001, 6.8)])
+def test_rounded_width_takes_the_next_tenth(needed, drawn):
+    assert sizing.rounded_width(lambda finger: needed, 1.0, 2.0) == sizing.fingers(drawn, 2.0)
+
+
+def test_rounded_width_widens_until_its_fingers_carry_the_width():
+    # 4.05 um is enough on fingers under 4.1 um, and 4.3 um on wider ones
+    assert sizing.rounded_width(lambda finger: 4.05 if finger < 4.1 else 4.3, 1.0, 2.0) == MOS(4.3, 2.0, 1)
+    with pytest.raises(SizingError, match="does not meet its own fingers"):
+        sizing.rounded_width(lambda finger: 4.05 if finger < 4.1 else finger + 0.05, 1.0, 2.0)
+
+
 def test_fingers_keep_exact_totals():
     assert sizing.fingers(42.3, 2.0) == MOS(42.3, 2.0, 9)
     assert sizing.fingers(5.0, 1.0) == MOS(5.0, 1.0, 1)

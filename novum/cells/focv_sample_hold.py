@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,8 @@ from novum.config import Corner
 from novum.gates import DELAY_N, DELAY_P, LOGIC_N, LOGIC_P, inverter, nand, switch
 from novum.kits import kit
 from novum.sizing import (SWITCH_VDS, Design, Devices, SizingError, channel_charge, finger_width, fingers,
-                          matched, mismatch_coefficients, off_current, overlap_per_width, solve_width)
+                          matched, mismatch_coefficients, off_current, overlap_per_width, rounded_width,
+                          solve_width)
 from novum.xschem import Part, write_testbench
 
 NAME = "focv_sample_hold"
@@ -141,6 +141,23 @@ def offset_devices(devices: Devices, resistance: float, pair: MOS, mirror: MOS,
             matched(coefficients[kit.PMOS_LVT], mirror_gm_id))
 
 
+def mirror_limits(corners: list[Devices], resistance: float, pair: MOS) -> list[tuple[Devices, float, float]]:
+    """Pair current at the top of the input range and the highest mirror VSG that leaves the pair HEADROOM."""
+    limits = []
+    for devices in corners:
+        current, vgs = pair_bias(devices, resistance, pair, SAMPLE_HIGH)
+        limits.append((devices, current, devices.corner.vdd - (SAMPLE_HIGH - vgs) - HEADROOM))
+    return limits
+
+
+def second_point(devices: Devices, resistance: float, pair: MOS, mirror: MOS) -> tuple[float, float, float]:
+    """VSG, VSD and current of the second stage at the mirror's VSG, both inputs in the middle of the range."""
+    middle = (SAMPLE_LOW + SAMPLE_HIGH) / 2
+    current = pair_bias(devices, resistance, pair, middle)[0]
+    vsg = devices.vgs(kit.PMOS_LVT, current / mirror.w, MIRROR_L, finger_width(mirror))
+    return vsg, devices.corner.vdd - middle, bias.copy_current(devices, resistance, SINK, middle)
+
+
 def size(design: Design) -> None:
     all_corners = design.corners
     figures: dict = {}
@@ -215,30 +232,17 @@ def size(design: Design) -> None:
                    slowest_gm_corner=slowest, pair_gm_us={k: round(v * 1e6, 3) for k, v in gms.items()})
 
     # mirror wide enough that the pair stays saturated at the top of the input range
-    limits = []
-    margins = {}
-    for devices in all_corners:
-        c = devices.corner
-        current, vgs_high = pair_bias(devices, resistance, pair, SAMPLE_HIGH)
-        source_high = SAMPLE_HIGH - vgs_high
-        source_low = SAMPLE_LOW - pair_bias(devices, resistance, pair, SAMPLE_LOW)[1]
-        limits.append((devices, current, c.vdd - source_high - HEADROOM))
-        margins[c.name] = round(source_low, 3)
+    margins = {devices.corner.name: round(SAMPLE_LOW - pair_bias(devices, resistance, pair, SAMPLE_LOW)[1], 3)
+               for devices in all_corners}
     if min(margins.values()) < HEADROOM:
         raise SizingError(f"tail headroom at the bottom of the input range: {margins}")
+    limits = mirror_limits(all_corners, resistance, pair)
 
     def mirror_width(width: float) -> float:
         return max(1.0, *(current / devices[kit.PMOS_LVT].value("ID/W", MIRROR_L, width, vsg_max, vsg_max)
                           for devices, current, vsg_max in limits))
 
-    mirror_w = math.ceil(solve_width(mirror_width, 1.0, MIRROR_L).w * 10) / 10
-    for _ in range(10):
-        mirror = fingers(mirror_w, MIRROR_L)
-        if mirror_width(finger_width(mirror)) <= mirror.w + 1e-9:
-            break
-        mirror_w += 0.1
-    else:
-        raise SizingError(f"mirror width does not meet its own fingers at {mirror_w:.1f} um")
+    mirror = rounded_width(mirror_width, 1.0, MIRROR_L)
     figures.update(mirror_w=mirror.w, tail_vds=margins)
 
     # random offset of the sized pair and mirror, which the sizing reports but does not meet
@@ -250,11 +254,8 @@ def size(design: Design) -> None:
                    / sigma ** 2)
 
     # second stage for zero systematic offset at tt
-    current = pair_bias(typical, resistance, pair, middle)[0]
-    vsg = typical.vgs(kit.PMOS_LVT, current / mirror.w, MIRROR_L, finger_width(mirror))
-    second_current = bias.copy_current(typical, resistance, SINK, middle)
+    vsg, drain, second_current = second_point(typical, resistance, pair, mirror)
     pmos = typical[kit.PMOS_LVT]
-    drain = typical.corner.vdd - middle
     second = solve_width(
         lambda width: eq.second_stage_width(mirror.w, pmos.value("ID/W", MIRROR_L, width, vsg, drain), second_current),
         mirror.w, MIRROR_L)
