@@ -26,12 +26,13 @@ Figures
      - prediction
      - simulation
    * - gm
-     - gm/ID from the tables at the predicted bias point, times ID, for the bias diode MD
-       and M1 to M7 of focv_buffer
+     - gm/ID from the tables at the predicted bias point and the drawn finger width, times
+       ID, for the bias diode MD and M3 to M7 of focv_buffer, and gm/ID of 20 times ID for
+       the pair M1 and M2
      - operating point at tt, 27 °C, with CLK held high and VIN at 0.8 V
    * - cgg
-     - Cgg/W from the tables at the pair's design point, times the pair current over the
-       ID/W of that point, for the input pair M1 and M2
+     - Cgg/W from the tables at the design point, times the width given under Gate
+       capacitance below, for M1 to M4 and M6 of focv_buffer and the gate PMOS MGP
      - the same operating point, cgg with the cgso, cgdo and cgbo overlap terms
    * - settling
      - wake-up of the first stage plus ln(100) times the gate and loop time constants
@@ -47,18 +48,12 @@ Figures
      - operating point at ff, 70 °C, CLK held low and VSAH held by a source, reading id and
        ibs of both gate devices, once at the default gmin and once at a gmin of 1e-15 S
    * - divider
-     - Voc over the divider resistance
-     - not wired, because focv_divider is not built yet
+     - Voc over the divider resistance from the kit's model terms
+     - operating point of the netlisted focv_divider at tt with VPV at Voc (1.2 V)
    * - injection
      - half the channel charge plus the overlap over the whole gate swing, over the hold
        capacitance
      - VSAH step across the falling CLK edge at tt with VIN at 0.8 V
-
-The pair is predicted at the point for which it was sized (gm/ID of 20 at the current
-that the tail copies), and its drawn width does not enter the prediction. Every other
-device is sized for a current or a headroom and is predicted at its drawn width. A pair
-width that the sizing gets wrong therefore shows as a Cgg error, while its gm moves by
-only a few per cent in weak inversion.
 
 The settling state follows the hold phase, in which the park switch holds the buffer
 output at VIN and M8 holds the first-stage output at VDD. The wake-up term is the time
@@ -69,6 +64,50 @@ slewing is not modelled. The delay of the phase drivers is left out.
 The droop is taken with the far side of the transmission gate 14.5 mV from the hold node,
 which is the input slope of the sample testbench times the 3.3 us hold and is the distance
 at which the sizing takes its leakage.
+
+Gate capacitance
+----------------
+
+In weak inversion gm barely moves with width, so a width error shows in Cgg and not in
+gm. The Cgg of every device whose width the sizing takes from a current and an ID/W is
+therefore predicted at the width that its own design point gives, found without the drawn
+width. The drawn finger width enters only as a table coordinate, except for the mirror,
+whose fingers follow from its predicted width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - width in the sizing
+     - width in the prediction
+   * - M1, M2 (pair)
+     - current over ID/W at gm/ID 20 S/A, L 4 um
+     - the pair current over ID/W at gm/ID 20 S/A
+   * - M3, M4 (mirror)
+     - the largest at any corner of the pair current at VIN 0.87 V over ID/W at the VSG
+       that leaves the pair 0.1 V of VDS, rounded up to whole 0.1 um and widened until its
+       own fingers carry it
+     - the same floor and rounding, with the current over ID/W evaluated in the
+       prediction, and the VSG that carries the tt current on that width
+   * - M6 (second stage)
+     - the sink current over ID/W at the mirror's VSG, for zero systematic offset
+     - the same, at the VSG of the predicted mirror
+   * - MGP (gate PMOS)
+     - the gate's share of the lag time constant over the hold capacitance, against the
+       least on-conductance per um at VIN 0.73 V over the corners
+     - the same, with the hold capacitance that the sizing reports
+
+The prediction takes the mirror limits, the second-stage operating point, the rounding and
+the gate's conductance per um from the sizing's own functions. The current over ID/W of the
+pair, the mirror and M6 is evaluated in the prediction, so a fault in those width
+equations of the sizing is not repeated in their prediction. MGP is on in the
+operating point with no current through it, and it is taken at the table's lowest VDS of
+50 mV. MD, M5 and M7 have fixed widths.
+
+With the sizes of commit 04815a3 the mirror floor is set at sf, −20 °C, where 192.5 nA at a VSG of 0.650 V needs 6.66 um on
+3.35 um fingers. The mirror is drawn at 6.7 um on two fingers. M6 needs 46.52 um and is
+drawn at 46.53 um, and MGP needs 0.746 um and is drawn at 0.75 um, because the sizing
+rounds each finger to 10 nm.
 
 Droop
 -----
@@ -164,9 +203,8 @@ Results
 -------
 
 The values below come from ``python3 -m novum predictions --pv pv/asi.toml --limits
-signoff/focv_asi.limits.toml`` on commit 0138ea5, which took 207 s on two cores. The
-droop and leakage rows come from the same command with ``--figures droop leakage`` on
-commit 323e0cf.
+signoff/focv_asi.limits.toml`` on commit 04815a3, with the buffer sized for gm and
+headroom. The run took 97 s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +249,21 @@ commit 323e0cf.
      - 35.97 fF
      - 1.034
      - pass
+   * - Cgg of M3 and M4
+     - 33.97 fF
+     - 33.92 fF
+     - 1.001
+     - pass
+   * - Cgg of M6
+     - 231.7 fF
+     - 231.7 fF
+     - 1.000
+     - pass
+   * - Cgg of MGP
+     - 2.026 fF
+     - 2.001 fF
+     - 1.012
+     - pass
    * - settling at tt
      - 1957 ns
      - 2152 ns
@@ -246,29 +299,74 @@ commit 323e0cf.
      - −799.2 fA
      - 1.001
      - pass
+   * - divider current at tt, VPV 1.2 V
+     - 367.6 nA
+     - 367.8 nA
+     - 1.000
+     - pass
    * - injection step at tt
      - 0.3752 mV
      - 0.1839 mV
      - 2.040
      - fail
-   * - divider current
-     -
-     -
-     -
-     - not wired
 
-The injection miss is listed in signoff/pending, and it and the channel term of MGP are
-kept in tests/test_predictions.py as expected failures. A positive leakage current flows
-into VSAH. The channel of MGN (7e-21 A in the operating point) is not compared. The hold
-capacitor is set by the kick allocation, and the sizing's own leakage figure, the
-off-current of the first droop attempt, sets nothing at present.
+The last line reads ``predictions: FAIL (2 of 23 figures off by more than 20%, worst
+injection step at tt, VIN 0.8 V)``. The injection estimate and the channel term of MGP are
+kept in tests/test_predictions.py as expected failures (novum:miss:injection_estimate and
+novum:miss:droop_channel). A positive leakage current flows into VSAH. The channel of MGN
+(7e-21 A in the operating point) is not compared. The hold capacitor is set by the kick
+allocation, and the sizing's own leakage figure, the off-current of the first droop
+attempt, sets nothing at present.
 
 Planted fault
 -------------
 
-The fault width_from_id (tests/faults/width_from_id.patch) takes the pair's width from
-the drain current of one minimum-width table device instead of from ID/W. With the patch
-applied to a copy of commit 6d3b82c (tables copied in), ``--figures gm cgg`` gave a pair Cgg of 31.69 fF
-predicted against 98.62 fF simulated (ratio 0.321), and a pair gm ratio of 0.840, which
-is inside the tolerance. The comparison fails on the two Cgg figures. On the clean copy
-the same command passes.
+The fault width_from_id (tests/faults/width_from_id.patch) takes the widths of the pair,
+the mirror's headroom floor and the second stage from the drain current of one table
+device of the narrowest table width (0.42 um) instead of from ID/W. It was applied with
+``patch -p1`` to an archive copy of commit 04815a3 with the tables copied in, and
+``--figures gm cgg`` was run on the clean copy, on the patched copy and on one copy for
+each hunk of the patch alone. Each ratio is predicted over simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - Cgg of M1 and M2
+     - Cgg of M3 and M4
+     - Cgg of M6
+     - last line
+   * - clean
+     - 1.034
+     - 1.001
+     - 1.000
+     - ``predictions: pass (14 figures within 20%)``
+   * - whole patch
+     - 0.323
+     - 0.442
+     - 0.302
+     - ``predictions: FAIL (5 of 14 figures off by more than 20%, worst Cgg of xsh.xxb.xm6)``
+   * - pair hunk alone
+     - 0.321
+     - 1.001
+     - 1.001
+     - ``predictions: FAIL (2 of 14 figures off by more than 20%, worst Cgg of xsh.xxb.xm2)``
+   * - mirror hunk alone
+     - 1.039
+     - 0.401
+     - 0.471
+     - ``predictions: FAIL (3 of 14 figures off by more than 20%, worst Cgg of xsh.xxb.xm3)``
+   * - second-stage hunk alone
+     - 1.035
+     - 1.001
+     - 0.669
+     - ``predictions: FAIL (1 of 14 figures off by more than 20%, worst Cgg of xsh.xxb.xm6)``
+
+Every hunk is caught by itself. The mirror hunk also moves M6, because the second stage
+runs at the VSG of the drawn mirror. With the whole patch the pair gm reads 0.838 and
+0.843 of its simulated value, inside the tolerance, and every other gm stays within 3 %.
+The same fault in the gate PMOS is not planted. MGP takes its on-conductance per um from
+gate_conductance, which the prediction shares, so a width error there would not show in
+the Cgg of MGP. Applied to gate_conductance on another copy of commit 04815a3, the fault
+stops the sizing (``hold capacitor and transmission gate did not converge``) before any
+figure is compared.
