@@ -262,9 +262,10 @@ def gate_width(design: Design) -> float:
 def predicted_cgg(design: Design, devices: Devices, name: str, biased: dict[str, Bias], level: float) -> float:
     """Gate capacitance at the operating point, Cgg/W from the tables times the design-point width.
 
-    No drawn width enters, so an error in a width equation shows here. MGP is
-    on with its gate at VSS and no current, and is taken at the table's
-    lowest VDS.
+    The width is that of the device's design point, and the drawn finger width
+    is only a table coordinate, so an error in a width equation shows here.
+    MGP is on with its gate at VSS and no current, and is taken at the
+    table's lowest VDS.
     """
     sizes = design.sizes[focv_sample_hold.NAME]
     if name in INPUTS:
