@@ -179,3 +179,69 @@ testbench yet, and the finding stands in signoff/pending until it has.
 The plan's own closing checks (the divider fault moving VSAH by −27 mV to −29 mV, the
 res_xhigh_po voltage and substrate coefficients, and the area estimate) are not repeated
 here and were not rerun.
+
+Buffer first stage biased in the hold
+-------------------------------------
+
+Sizing the buffer's pair and mirror for the random-offset allocation failed sample_error
+(:doc:`equations`). One remedy changes the phase order: the first stage's tail stays on in the
+hold and only the second stage is cut. Before it was built, the change was given to one
+reviewer with the requirements and the plan, who read it for faults and settled each with
+short ngspice runs on copies of the schematic and extracted netlists (scratch decks, not part
+of the project). The change was not kept, so no finding below is covered by a test or run of
+the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 30 27 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R16
+     - the wake-up step still rings through the sample phase
+     - high
+     - the loop had 22° to 28° of phase margin at every corner with the offset-sized pair
+       and mirror; RC-extracted cells at sf, −20 C, 1.15 V gave −5.13 mV of sample error,
+       and with focv_divider driving VIN at sf, VPV 1.25 V, VSAH was 17.5 mV below k·VPV
+     - a 400 kohm nulling resistor in series with CC (68° to 73°); extracted cells then gave
+       −1.24 mV to +0.56 mV at sf and −1.27 mV to +0.64 mV at ss
+     - not built yet (listed under novum:miss:buffer_random_offset)
+   * - R17
+     - the Miller capacitor's charge is pushed into the divider tap at every hold
+     - medium
+     - M8 lifts n2 by about 0.5 V, CC couples it onto bout and the park switch passes it
+       into VIN through the divider's 0.72 Mohm; at sf, VPV 1.25 V, VIN rose 170 mV and was
+       still 10.7 mV off at the end of the hold
+     - M6 gets its own gate node, pulled to VDD in the hold, and n2 is clamped to n1
+     - not built yet
+   * - R18
+     - the second stage's off-current flows into VIN in the hold at ff
+     - medium
+     - M6 at W 24.24 L 0.5 leaked 112 nA to 131 nA into bout at ff, 70 C, which the park
+       switch passes to the tap; about 0.13 uA past the 0.15 uA leakage allocation
+     - M6 at L 1 (27 nA) or a series drain switch, counted in the leakage allocation
+     - not built yet
+   * - R19
+     - power_down_saving loses margin
+     - low
+     - the first stage's current in the hold moves the ratio from 0.70–0.72 to 0.73–0.76,
+       above 0.8 at ff if the comparator's later stages draw under 0.31 uA
+     - the budget splits the buffer into a first stage that is always on and a second stage
+       of the sample phase
+     - not built yet (row power_down_saving needs the top level)
+   * - R20
+     - the block testbench cannot see the divider's loading
+     - low
+     - tb_sample drives VIN from an ideal source, so R16 to R18 appear only with the divider;
+       sf with the change gave −2.27 mV in tb_sample and −17.5 mV with the divider
+     - a block run with focv_divider on VIN at the VDD and VPV points apart until focv_mppt
+       exists
+     - not built as a testbench; the present gm-sized buffer was run once with focv_divider
+       on VIN (schematic netlists of commit bffc81a, DC VPV, five clock periods) and held
+       VSAH within −1.05 mV to −0.24 mV of the unloaded tap at sf, ss and ff with VPV at
+       1.15 V and 1.25 V
+

@@ -118,11 +118,12 @@ Two more attempts were made on the offset-sized buffer.
   reference (tail and sink), so even the first of these needs about 2.2 uA in the sample
   phase, against the 2.0 uA allocation.
 
-The allocation of σ ≤ 0.667 mV, the unity-gain frequency that the tracking lag needs and
-the buffer's current allocation therefore cannot all be met with this first stage. The
-mirror cannot run in strong inversion either, because its VSG is held to the headroom at
-sf, −20 °C and 1.15 V with the input at 0.87 V. The buffer keeps its gm sizing, and the
-offset stays listed as unmet with the figure above.
+The change of the second attempt was read for faults before it was to be built
+(:doc:`design_review`, R16 to R20). The reviewer found the loop's phase margin at 22° to 28°,
+with the pair and mirror at these sizes, and a 400 kohm nulling resistor in series with CC
+raised it to 68° to 73°, after which the extracted cells gave −1.27 mV to +0.64 mV at ss and
+sf in the reviewer's own runs. Two more faults (R17, R18) come with that change, and none of
+the fixes is built yet. The buffer keeps its gm sizing, and the offset stays listed as unmet.
 
 Output switch
 -------------
