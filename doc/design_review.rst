@@ -185,10 +185,9 @@ Buffer first stage biased in the hold
 
 Sizing the buffer's pair and mirror for the random-offset allocation failed sample_error
 (:doc:`equations`). One remedy changes the phase order: the first stage's tail stays on in the
-hold and only the second stage is cut. Before it was built, the change was given to one
-reviewer with the requirements and the plan, who read it for faults and settled each with
-short ngspice runs on copies of the schematic and extracted netlists (scratch decks, not part
-of the project). The change was not kept, so no finding below is covered by a test or run of
+hold and only the second stage is cut. Before it was built, the change was read for faults
+against the requirements and the plan, and each finding was settled with short ngspice runs
+on copies of the schematic and extracted netlists (scratch decks, not part of the project). The change was not kept, so no finding below is covered by a test or run of
 the project yet.
 
 .. list-table::

@@ -119,10 +119,10 @@ Two more attempts were made on the offset-sized buffer.
   phase, against the 2.0 uA allocation.
 
 The change of the second attempt was read for faults before it was to be built
-(:doc:`design_review`, R16 to R20). The reviewer found the loop's phase margin at 22° to 28°,
+(:doc:`design_review`, R16 to R20). The review found the loop's phase margin at 22° to 28°,
 with the pair and mirror at these sizes, and a 400 kohm nulling resistor in series with CC
 raised it to 68° to 73°, after which the extracted cells gave −1.27 mV to +0.64 mV at ss and
-sf in the reviewer's own runs. Two more faults (R17, R18) come with that change, and none of
+sf in the review's own runs. Two more faults (R17, R18) come with that change, and none of
 the fixes is built yet. The buffer keeps its gm sizing, and the offset stays listed as unmet.
 
 Output switch
