@@ -7,7 +7,8 @@ namespace eval novum {
         m2_width 0.26 m2_space 0.14 m4_width 0.40 m4_space 0.30 \
         track_width 0.34 track_pitch 0.64 track_overhang 0.30 track_length 1.00 \
         row_gap 0.60 well_gap 1.40 channel_gap 0.60 \
-        mim_space 1.40 joiner_pitch 0.60 ring_margin 1.00 ring_width 0.17 ring_metal 0.23 ring_contact_end 0.40]
+        mim_space 1.40 joiner_pitch 0.60 ring_margin 1.00 ring_width 0.17 ring_metal 0.23 ring_contact_end 0.40 \
+        guard_margin 0.60 guard_edge 0.20]
 
     variable cell ""
     variable devices {}
@@ -16,6 +17,7 @@ namespace eval novum {
     variable track [dict create]
     variable start 0
     variable pins {}
+    variable guard {}
 }
 
 # a drawing value in internal units (0.005 um)
@@ -30,6 +32,7 @@ proc novum::begin {name ports} {
     variable devices {}
     variable device [dict create]
     variable track [dict create]
+    variable guard {}
     file mkdir build/mag/$name build/gds
     units internal
     snap internal
@@ -422,6 +425,25 @@ proc novum::tracks {nets drops} {
     return [list $list $split]
 }
 
+# the two devices of an NMOS pair share a p+ guard ring of their own, tied to net
+proc novum::guard {first second net} {
+    variable devices
+    variable device
+    variable guard
+    foreach name [list $first $second] {
+        if {$name ni $devices} {
+            error "guard: $name is not a device of the cell"
+        }
+        if {[dict get $device $name kind] ne "nmos"} {
+            error "guard: $name is not an NMOS device"
+        }
+    }
+    if {[lsearch -exact $devices $second] != [lsearch -exact $devices $first] + 1} {
+        error "guard: $second must follow $first"
+    }
+    set guard [list $first $second $net]
+}
+
 # placement of both rows, drops, tracks and joiners
 proc novum::route {} {
     variable cell
@@ -430,8 +452,11 @@ proc novum::route {} {
     variable device
     variable track
     variable start
+    variable guard
 
     # x placement of each row, from zero for now
+    lassign $guard first second
+    set room [expr {[size guard_margin] + [size guard_edge]}]
     set offset [dict create]
     set drops {}
     foreach row {bottom top} {
@@ -445,6 +470,9 @@ proc novum::route {} {
                 set gap [expr {"pmos" in [list $previous [dict get $item kind]] ? [size well_gap] : [size row_gap]}]
                 set x [expr {$x + $gap}]
             }
+            if {$name eq $first} {
+                set x [expr {$x + $room}]
+            }
             set dx [expr {$x - $fx1}]
             dict set offset $name $dx
             foreach drop [dict get $item drops] {
@@ -452,8 +480,26 @@ proc novum::route {} {
                 lappend drops [list $row $net $layer [expr {$px + $dx}] $py $name]
             }
             set x [expr {$fx2 + $dx}]
+            if {$name eq $second} {
+                set x [expr {$x + $room}]
+            }
             set previous [dict get $item kind]
         }
+    }
+
+    # the guard ring's centre line around both footprints of the pair, and its tie at the top left corner
+    if {$guard ne {}} {
+        set depth 0
+        foreach name [list $first $second] {
+            lassign [dict get $device $name footprint] fx1 fy1 fx2 fy2
+            set depth [expr {max($depth, $fy2 - $fy1)}]
+        }
+        set margin [size guard_margin]
+        lassign [dict get $device $first footprint] fx1
+        lassign [dict get $device $second footprint] - - fx2
+        set ring [list [expr {$fx1 + [dict get $offset $first] - $margin}] [expr {-$depth - $margin}] \
+            [expr {$fx2 + [dict get $offset $second] + $margin}] $margin]
+        lappend drops [list bottom [lindex $guard 2] metal2 [lindex $ring 0] $margin guard]
     }
 
     set nets $pins
@@ -514,6 +560,20 @@ proc novum::route {} {
         }
     }
 
+    if {$guard ne {}} {
+        lassign $ring rx1 ry1 rx2 ry2
+        set rx1 [expr {$rx1 + $start}]
+        set rx2 [expr {$rx2 + $start}]
+        tap_ring $rx1 $ry1 $rx2 $ry2
+        set net [lindex $guard 2]
+        set key [expr {$net in $split ? "$net/bottom" : $net}]
+        set ty [dict get $height $key]
+        set half [expr {[size m2_width] / 2}]
+        paint_box metal2 [expr {$rx1 - $half}] $ry2 [expr {$rx1 + $half}] $ty
+        foreach piece [concat [via1 $rx1 $ry2] [via2 $rx1 $ty]] {paint_box {*}$piece}
+        dict lappend reach $key $rx1
+    }
+
     # joiners left of the rows
     foreach net $joined k [lsearch -all $joined *] {
         set x [expr {[size row_gap] + $k * [size joiner_pitch]}]
@@ -553,15 +613,8 @@ proc novum::track_of {net} {
     error "net $net has no track"
 }
 
-# closed p+ tap ring on li and metal1 around everything drawn so far
-proc novum::ring {net} {
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-    set margin [size ring_margin]
-    set rx1 [expr {$bx1 - $margin}]
-    set ry1 [expr {$by1 - $margin}]
-    set rx2 [expr {$bx2 + $margin}]
-    set ry2 [expr {$by2 + $margin}]
+# closed p+ tap ring on li and metal1 with its centre line on the given box
+proc novum::tap_ring {rx1 ry1 rx2 ry2} {
     box values $rx1 $ry1 $rx2 $ry2
     sky130::guard_ring_draw psc psd
     set half [expr {[size ring_width] / 2}]
@@ -578,6 +631,18 @@ proc novum::ring {net} {
     paint_box metal1 [expr {$rx2 - $metal}] [expr {$ry1 - $metal}] [expr {$rx2 + $metal}] [expr {$ry2 + $metal}]
     paint_box metal1 [expr {$rx1 - $metal}] [expr {$ry1 - $metal}] [expr {$rx2 + $metal}] [expr {$ry1 + $metal}]
     paint_box metal1 [expr {$rx1 - $metal}] [expr {$ry2 - $metal}] [expr {$rx2 + $metal}] [expr {$ry2 + $metal}]
+}
+
+# substrate ring around everything drawn so far
+proc novum::ring {net} {
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set margin [size ring_margin]
+    set rx1 [expr {$bx1 - $margin}]
+    set ry1 [expr {$by1 - $margin}]
+    set rx2 [expr {$bx2 + $margin}]
+    set ry2 [expr {$by2 + $margin}]
+    tap_ring $rx1 $ry1 $rx2 $ry2
 
     # the net's track runs on to the ring's left side
     lassign [track_of $net] y x1

@@ -2,7 +2,7 @@
 
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CASES := layout_inv_chain layout_diff_pair layout_tgate layout_res layout_cap layout_hier
+LAYOUT_CASES := layout_inv_chain layout_diff_pair layout_guarded_pair layout_tgate layout_res layout_cap layout_hier
 layout_comma := ,
 layout_space := $(subst ,, )
 
@@ -35,7 +35,7 @@ build/layout_cases/layout_cases.toml: mk/layout.mk
 	@mkdir -p $(@D)
 	printf '%s\n' 'include = "signoff/focv_asi.limits.toml"' '' '[library]' \
 		'cells = [$(subst $(layout_space),$(layout_comma) ,$(LAYOUT_CASES:%="%"))]' \
-		'layout = "build/gds/{cell}.gds"' 'schematic = "build/layout_cases/{cell}.spice"' > $@
+		'layout = "build/gds/{cell}.gds"' 'schematic = "build/layout_cases/{cell}.spice"' 'parasitics = "rc"' > $@
 
 .PHONY: layout-cases layout-cases-signoff
 layout-cases: $(LAYOUT_CASES:%=build/gds/%.gds)

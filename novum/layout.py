@@ -87,8 +87,30 @@ def tcl_word(text: str) -> str:
     return text
 
 
-def write_tcl(cell: Cell, path, command: str = COMMAND, probes: tuple[str, ...] = ()) -> Path:
-    """Write the Magic script that builds build/gds/CELL.gds from the kit's generators."""
+def check_pair(cell: Cell, devices: list[Device], pair: tuple[str, ...]) -> None:
+    if len(pair) != 2 or pair[0] == pair[1]:
+        raise ValueError(f"{cell.name}: a guarded pair names two devices, not {list(pair)}")
+    found = {device.name: device for device in devices}
+    for name in pair:
+        if name not in found:
+            raise ValueError(f"{cell.name}: pair device {name} is not in the cell")
+    first, second = (found[name] for name in pair)
+    if first.model != second.model:
+        raise ValueError(f"{cell.name}: pair {first.name} is {first.model} and {second.name} is {second.model}")
+    if first.kind != "nmos":
+        raise ValueError(f"{cell.name}: pair {first.name} and {second.name} are {first.kind}, "
+                         f"but the guard ring is a p+ tap ring for an NMOS pair")
+    if (first.w, first.l, first.nf) != (second.w, second.l, second.nf):
+        raise ValueError(f"{cell.name}: pair {first.name} and {second.name} differ in size")
+
+
+def write_tcl(cell: Cell, path, command: str = COMMAND, probes: tuple[str, ...] = (),
+              pair: tuple[str, ...] | None = None) -> Path:
+    """Write the Magic script that builds build/gds/CELL.gds from the kit's generators.
+
+    pair names two matched NMOS devices that are placed side by side inside their own
+    p+ guard ring tied to VSS.
+    """
     devices = cell.flat()
     if not devices:
         raise ValueError(f"{cell.name}: no devices to lay out")
@@ -96,6 +118,11 @@ def write_tcl(cell: Cell, path, command: str = COMMAND, probes: tuple[str, ...] 
         raise ValueError(f"{cell.name}: no {SUBSTRATE} port for the substrate ring")
     check_bodies(devices)
     check_sizes(devices)
+    if pair is not None:
+        check_pair(cell, devices, tuple(pair))
+        second = next(device for device in devices if device.name == pair[1])
+        devices.remove(second)
+        devices.insert(next(k for k, device in enumerate(devices) if device.name == pair[0]) + 1, second)
     devices = [fold(device) for device in devices]
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
@@ -130,8 +157,10 @@ def write_tcl(cell: Cell, path, command: str = COMMAND, probes: tuple[str, ...] 
         lines.append(f"magic::gencell {kit.generator(device.model)} {device.name} "
                      f"{{*}}[dict get $values {device.name}] {{*}}[novum::style {device.kind} {place}]")
         lines.append(f"novum::device {device.name} {device.kind} {place} {{{pins}}}")
+    lines.append("")
+    if pair is not None:
+        lines.append(f"novum::guard {pair[0]} {pair[1]} {SUBSTRATE}")
     lines += [
-        "",
         "novum::route",
         f"novum::ring {SUBSTRATE}",
         f"novum::ports {{{' '.join(cell.ports)}}} {{{' '.join(probes)}}}",

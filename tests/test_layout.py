@@ -167,6 +167,48 @@ def test_empty_cell_and_unknown_probe_fail(tmp_path):
         write_tcl(layout_cells.inverter_chain(), tmp_path / "probe.tcl", probes=("NOPE",))
 
 
+# guarded pair
+
+def test_guard_line_only_with_a_pair(tmp_path):
+    cell = layout_cells.guarded_pair()
+    plain = script(cell, tmp_path).splitlines()
+    guarded = script(cell, tmp_path, pair=("M1", "M2")).splitlines()
+    assert not any(line.startswith("novum::guard") for line in plain)
+    assert guarded.index("novum::guard M1 M2 VSS") == guarded.index("novum::route") - 1
+    assert [line for line in guarded if not line.startswith("novum::guard")] != plain
+
+
+@pytest.mark.parametrize("pair, order", [
+    (("M1", "M2"), ["M5", "M1", "M2", "M3", "M4", "M6", "M7"]),
+    (("M2", "M1"), ["M5", "M3", "M4", "M2", "M1", "M6", "M7"]),
+])
+def test_second_pair_device_follows_the_first(tmp_path, pair, order):
+    lines = script(layout_cells.guarded_pair(), tmp_path, pair=pair).splitlines()
+    assert [line.split()[1] for line in lines if line.startswith("novum::device")] == order
+    assert f"novum::guard {pair[0]} {pair[1]} VSS" in lines
+
+
+@pytest.mark.parametrize("pair, message", [
+    (("M1", "M9"), "pair device M9 is not in the cell"),
+    (("M9", "M1"), "pair device M9 is not in the cell"),
+    (("M1", "M5"), "M1 is nfet_01v8_lvt and M5 is nfet_01v8"),
+    (("M5", "M1"), "M5 is nfet_01v8 and M1 is nfet_01v8_lvt"),
+    (("M3", "M4"), "are pmos"),
+    (("M1", "M1"), "names two devices"),
+    (("M1",), "names two devices"),
+])
+def test_pair_is_refused(tmp_path, pair, message):
+    with pytest.raises(ValueError, match=message):
+        write_tcl(layout_cells.guarded_pair(), tmp_path / "pair.tcl", pair=pair)
+
+
+def test_pair_of_unequal_sizes_is_refused(tmp_path):
+    cell = layout_cells.guarded_pair()
+    cell.add("M8", "nfet_01v8_lvt", w=4, l=2.5, d="Y", g="INN", s="TAIL", b="VSS")
+    with pytest.raises(ValueError, match="differ in size"):
+        write_tcl(cell, tmp_path / "pair.tcl", pair=("M1", "M8"))
+
+
 # track order, in plain Tcl
 
 def tracks(drops):
@@ -214,3 +256,48 @@ def test_magic_builds_the_inverter_chain(tmp_path):
     assert "Error" not in run.stdout + run.stderr
     assert f"novum: {cell.name} has" in run.stdout
     assert gds.read_bytes()[:4] == b"\x00\x06\x00\x02"
+
+
+def gates_in_rings(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(layer, datatype):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+
+    taps = (region(65, 44) & region(94, 20)).merged()
+    gates = (region(66, 20) & region(65, 20)) - region(64, 20)
+    lvt = gates & region(125, 44)
+    found = []
+    for ring in taps.each():
+        if ring.holes() != 1:
+            continue
+        inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+        found.append(((lvt & inside).count(), ((gates - lvt) & inside).count()))
+    return found
+
+
+@pytest.mark.slow
+def test_magic_draws_the_guard_ring_around_the_pair_only(tmp_path):
+    assert shutil.which("magic"), "Magic is not on PATH"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    found = {}
+    for pair in [("M1", "M2"), None]:
+        cell = layout_cells.guarded_pair()
+        cell.name = f"test_layout_guarded_{'pair' if pair else 'none'}"
+        path = write_tcl(cell, tmp_path / f"{cell.name}.tcl", pair=pair)
+        gds = ROOT / "build" / "gds" / f"{cell.name}.gds"
+        gds.unlink(missing_ok=True)
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(path)],
+                             cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+        assert "Error" not in run.stdout + run.stderr
+        found[pair] = gates_in_rings(gds)
+
+    # lvt NMOS gates and other gates inside each closed p+ ring; both pair gates lie in the
+    # generators' own rings and the substrate ring as well, so only the guard ring holds exactly them
+    assert (2, 0) in found[("M1", "M2")]
+    assert (2, 0) not in found[None]

@@ -37,6 +37,18 @@ def diff_pair() -> Cell:
     return cell
 
 
+def guarded_pair() -> Cell:
+    cell = Cell("layout_guarded_pair", ["INP", "INN", "OUT", "BIAS", "VPV", "VSS"])
+    cell.add("M5", "nfet_01v8", w=4, l=2, nf=2, d="TAIL", g="BIAS", s="VSS", b="VSS")
+    cell.add("M1", "nfet_01v8_lvt", w=4, l=2, d="X", g="INP", s="TAIL", b="VSS")
+    cell.add("M3", "pfet_01v8_lvt", w=2, l=4, d="X", g="X", s="VPV", b="VPV")
+    cell.add("M4", "pfet_01v8_lvt", w=2, l=4, d="Y", g="X", s="VPV", b="VPV")
+    cell.add("M2", "nfet_01v8_lvt", w=4, l=2, d="Y", g="INN", s="TAIL", b="VSS")
+    cell.add("M6", "pfet_01v8_lvt", w=2, l=1, d="OUT", g="Y", s="VPV", b="VPV")
+    cell.add("M7", "nfet_01v8", w=1, l=1, d="OUT", g="BIAS", s="VSS", b="VSS")
+    return cell
+
+
 def transmission_gate() -> Cell:
     cell = Cell("layout_tgate", ["A", "B", "CLK", "VPV", "VSS"])
     cell.add("MN", "nfet_01v8_lvt", w=2, l=0.15, d="A", g="CLK", s="B", b="VSS")
@@ -70,13 +82,14 @@ def hierarchy() -> Cell:
     return cell
 
 
-CELLS = [inverter_chain, diff_pair, transmission_gate, resistors, capacitors, hierarchy]
+CELLS = [inverter_chain, diff_pair, guarded_pair, transmission_gate, resistors, capacitors, hierarchy]
+PAIRS = {"layout_guarded_pair": ("M1", "M2")}
 
 
 def main(folder: str) -> None:
     for build in CELLS:
         cell = build()
-        write_tcl(cell, Path(folder) / f"{cell.name}.tcl", command=COMMAND)
+        write_tcl(cell, Path(folder) / f"{cell.name}.tcl", command=COMMAND, pair=PAIRS.get(cell.name))
         write_spice(cell, Path(folder) / f"{cell.name}.spice")
 
 
