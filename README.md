@@ -33,7 +33,7 @@ resistor and MIM values with ngspice at each resistor and capacitor level.
 | ngspice | tables, testbenches |
 | xschem | schematics and netlists |
 | Magic | layout from the kit's device generators |
-| netgen, KLayout | used by `signoff` for LVS and DRC |
+| netgen, KLayout | used by `signoff` for LVS and DRC, and the klayout Python module by the layout tests |
 | `signoff` | sign-off: DRC, LVS, extraction and the specification rows on the extracted netlists |
 | SKY130 in `$PDK_ROOT/sky130A` | models, symbols, device generators |
 
