@@ -8,7 +8,7 @@ BENCHES := $(shell $(PYTHON) -m novum benches)
 
 .PHONY: all views netlists gds test predictions signoff results clean commit-views
 
-all: tables netlists gds spot-check
+all: tables netlists gds ring-check spot-check
 
 include mk/tables.mk
 include mk/mismatch.mk
@@ -29,8 +29,9 @@ build/netlist/%.spice: $(VIEWS)/sizes.json
 
 gds: $(patsubst %,build/gds/%.gds,$(LAYOUTS))
 
-# the tests size the controller, so they need the tables and the mismatch coefficients
-test: tables mismatch
+# the tests size the controller, so they need the tables and the mismatch coefficients,
+# and the ring check's tests read the built cells
+test: tables mismatch gds
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet -e ".[test]"
 	$(PYTHON) -m pytest -q
 

@@ -20,6 +20,16 @@ build/gds/focv_%.gds: $(VIEWS)/magic/focv_%.tcl magic/novum.tcl
 $(VIEWS)/magic/%.tcl: $(VIEWS)/sizes.json ;
 .PRECIOUS: $(VIEWS)/magic/%.tcl
 
+# substrate ring of every built cell, and the guard ring of a block that declares an input pair
+.PHONY: ring-check
+ring-check: $(LAYOUTS:%=build/rings/%.txt)
+
+build/rings/%.txt: build/gds/%.gds novum/rings.py novum/kits/sky130.py $(wildcard novum/cells/*.py)
+	@mkdir -p $(@D)
+	@pair=$$($(PYTHON) -m novum cells --pair $*) || exit 1; \
+	$(PYTHON) -m novum.rings $< $${pair:+--pair $$pair} > $@.part; status=$$?; \
+	cat $@.part; test $$status -eq 0 || exit 1; mv $@.part $@
+
 # writer test cells
 build/layout_cases/stamp: tests/cases/layout_cells.py novum/layout.py novum/circuit.py
 	python3 tests/cases/layout_cells.py build/layout_cases

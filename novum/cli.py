@@ -85,6 +85,7 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     listing = commands.add_parser("cells", help="the blocks, in sizing order")
     listing.add_argument("--layout", action="store_true", help="only the blocks with a layout of their own")
+    listing.add_argument("--pair", metavar="CELL", help="the gate nets of the block's guarded input pair")
     commands.add_parser("benches", help="the testbenches of every block")
     readback = commands.add_parser("readback", help="kit resistor and MIM terms against ngspice")
     readback.add_argument("--out", type=Path, default=Path("build") / "readback")
@@ -103,6 +104,9 @@ def main(argv: list[str] | None = None) -> int:
             command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
     args = parser.parse_args(argv)
     try:
+        if args.command == "cells" and args.pair:
+            print(" ".join(cells.pair_gates(args.pair)))
+            return 0
         if args.command == "cells":
             print(" ".join(cells.laid_out() if args.layout else cells.names()))
             return 0

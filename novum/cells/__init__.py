@@ -3,6 +3,7 @@
 A block module holds NAME, PORTS (with directions), PROBES and BENCHES,
 its Sizes, size(design), build(design) and testbenches(design, folder).
 A block that is laid out only inside the top level sets LAYOUT = False.
+A block whose input pair sits in its own guard ring names the pair's gate nets in PAIR_GATES.
 """
 
 from __future__ import annotations
@@ -36,6 +37,17 @@ def has_layout(cell) -> bool:
 
 def laid_out() -> list[str]:
     return [cell.NAME for cell in CELLS if has_layout(cell)]
+
+
+def pair_gates(name: str) -> tuple[str, ...]:
+    """Gate nets of the block's guarded input pair, empty for a block without one."""
+    found = [cell for cell in CELLS if cell.NAME == name]
+    if not found:
+        raise ValueError(f"no block {name}")
+    gates = tuple(getattr(found[0], "PAIR_GATES", ()))
+    if gates and (len(gates) != 2 or gates[0] == gates[1]):
+        raise ValueError(f"{name}: PAIR_GATES must name two different nets, not {gates}")
+    return gates
 
 
 def benches() -> list[str]:

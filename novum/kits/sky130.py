@@ -258,6 +258,45 @@ def generator(model: str) -> str:
     return f"sky130::{PREFIX}{model}"
 
 
+# GDS layers (layer, datatype), as in the kit's KLayout layer table
+GDS_LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),
+    "licon1": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+# Magic writes a label as text on the label datatype of its conductor
+GDS_LABELS = {
+    "poly": (66, 5),
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
+}
+
+# from the contact up, each layer joined to the next; tap and poly reach li1 through licon1
+GDS_STACK = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
+
+
 # kit parameters
 
 @lru_cache(maxsize=None)
