@@ -118,14 +118,25 @@ def outside():
 
 # input pair INP and INN in a guard ring, tail BIAS beside it, substrate ring around both
 
-def guarded(gaps=None, net="VSS", guard=True, tail_inside=False):
+def guarded(gaps=None, net="VSS", guard=True, tail_inside=False, outer_gaps=None):
     layout, cell = new("ring_guarded")
     transistor(cell, 2.5, 2.5, "INP")
     transistor(cell, 4.5, 2.5, "INN")
     transistor(cell, 6.5 if tail_inside else 9.0, 2.5, "BIAS")
     if guard:
         ring(cell, 1.0, 1.0, 8.0 if tail_inside else 7.0, 6.0, gaps, net, via_stack=False)
-    ring(cell, 0.0, 0.0, 11.0, 7.0, via_stack=False)
+    ring(cell, 0.0, 0.0, 11.0, 7.0, outer_gaps, via_stack=False)
+    return layout
+
+
+def shared_wall():
+    """Guard ring whose left side is the substrate ring's left side."""
+    layout, cell = new("ring_shared_wall")
+    transistor(cell, 1.5, 2.5, "INP")
+    transistor(cell, 3.5, 2.5, "INN")
+    transistor(cell, 8.0, 2.5, "BIAS")
+    ring(cell, 0.0, 1.0, 6.0, 6.0, via_stack=False)
+    ring(cell, 0.0, 0.0, 10.0, 7.0, via_stack=False)
     return layout
 
 
@@ -143,6 +154,8 @@ CASES = {
     "ring_guard_removed": lambda: guarded(guard=False),
     "ring_guard_around_tail": lambda: guarded(tail_inside=True),
     "ring_guard_gap_around_tail": lambda: guarded({"top": 0.05}, tail_inside=True),
+    "ring_guarded_substrate_gap": lambda: guarded(outer_gaps={"right": GRID}),
+    "ring_shared_wall": shared_wall,
 }
 
 
