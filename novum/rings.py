@@ -126,7 +126,7 @@ class Nets:
 
 
 def magnified(region: db.Region) -> db.Region:
-    return region.transformed(db.ICplxTrans(MAGNIFY)).merged()
+    return region.transformed(db.ICplxTrans(float(MAGNIFY))).merged()
 
 
 def hull(polygon: db.Polygon) -> db.Region:
@@ -138,8 +138,6 @@ def smallest_ring(tap: db.Region, target: db.Region, distance: int) -> db.Polygo
     closed = tap.sized(distance).sized(-distance) if distance else tap
     best = None
     for polygon in closed.merged().each():
-        if polygon.holes() == 0 and distance == 0:
-            continue
         if (target - hull(polygon)).is_empty():
             if best is None or hull(polygon).area() < hull(best).area():
                 best = polygon

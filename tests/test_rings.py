@@ -77,7 +77,7 @@ def test_innermost_of_two_rings_is_judged_in_either_order(capsys, tmp_path, inne
 
 
 def test_closing_bridges_a_gap_of_exactly_its_size():
-    tap = db.Region([db.Box(0, 0, 100, 10), db.Box(107, 0, 200, 10)]).transformed(db.ICplxTrans(rings.MAGNIFY))
+    tap = db.Region([db.Box(0, 0, 100, 10), db.Box(107, 0, 200, 10)]).transformed(db.ICplxTrans(float(rings.MAGNIFY)))
     closed = {distance: tap.sized(distance).sized(-distance).merged().count() for distance in (6, 7)}
     assert closed == {6: 2, 7: 1}
 
