@@ -28,12 +28,13 @@ resistor and MIM values with ngspice at each resistor and capacitor level.
 
 | tool | use |
 |---|---|
-| Python 3.11 with pip | the package and its tests (`pip install -e ".[test]"` brings NumPy, Matplotlib and pytest) |
+| Python 3.11 with pip | the package and its tests (`pip install -e ".[test]"` brings NumPy, Matplotlib, the KLayout module and pytest) |
 | make, tclsh, patch | the build, the routing tests, the planted faults |
 | ngspice | tables, testbenches |
 | xschem | schematics and netlists |
 | Magic | layout from the kit's device generators |
 | netgen, KLayout | used by `signoff` for LVS and DRC |
+| KLayout Python module | the ring check on every built GDS (`make ring-check`, part of `make`) |
 | `signoff` | sign-off: DRC, LVS, extraction and the specification rows on the extracted netlists |
 | SKY130 in `$PDK_ROOT/sky130A` | models, symbols, device generators |
 
