@@ -9,12 +9,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from novum.cells import focv_bias, focv_divider, focv_sample_hold
+from novum.cells import focv_bias, focv_comparator, focv_divider, focv_sample_hold
 from novum.config import Corner, PVCell
 from novum.sizing import Design, Devices, SizingError
 
 # the sample-and-hold asks for the bias resistance that its gm needs
-CELLS = [focv_divider, focv_sample_hold, focv_bias]
+CELLS = [focv_divider, focv_sample_hold, focv_comparator, focv_bias]
 
 
 def size(pv: PVCell, corners: list[Corner], tables: Path) -> Design:
