@@ -121,7 +121,6 @@ def size(design: Design) -> None:
         raise SizingError(f"{NAME}: pair and mirror did not converge")
     pair = fingers(math.ceil(wanted[0] * 10) / 10, PAIR_L)
     mirror = fingers(math.ceil(wanted[1] * 10) / 10, MIRROR_L)
-    pair_gm_id, mirror_gm_id = gm_ids(typical, resistance, pair, mirror)
     pair_matched = matched(coefficients[kit.NMOS_LVT], pair_gm_id)
     mirror_matched = matched(coefficients[kit.PMOS_LVT], mirror_gm_id)
 
