@@ -1,4 +1,4 @@
-"""Command line: python3 -m novum views | sizes | phases | predictions | offset | readback | cells | benches."""
+"""Command line: python3 -m novum views | sizes | phases | predictions | offset | kick | readback | cells | benches."""
 
 from __future__ import annotations
 
@@ -11,7 +11,7 @@ from pathlib import Path
 
 from novum import cells, config, phases, predictions
 from novum import equations as eq
-from novum.cells import focv_sample_hold
+from novum.cells import focv_comparator, focv_sample_hold
 from novum.kits import kit
 from novum.layout import write_tcl
 from novum.sizing import Design
@@ -80,6 +80,19 @@ def print_offset(design: Design, corner: config.Corner, samples: int, workers: i
     print(f"sized for sigma {design.figures[focv_sample_hold.NAME]['offset_sigma_mv']:.3f} mV")
 
 
+def print_kicks(design: Design, corners: list[config.Corner], folder: Path) -> bool:
+    """Hold-node steps of the comparator at each corner against their allocations."""
+    found = focv_comparator.run_kicks(design, corners, folder)
+    print("| corner | falling edge (mV) | decision (mV) | rising edge (mV) | hold (mV) |")
+    print("|---|---|---|---|---|")
+    for name, steps in found.items():
+        print(f"| {name} | " + " | ".join(f"{steps[step]:+.3f}" for step in (*focv_comparator.KICK_STEPS, "hold"))
+              + " |")
+    failures, _ = focv_comparator.check_kicks(found)
+    print("kick: " + ("PASS" if not failures else "FAIL (" + "; ".join(failures) + ")"))
+    return not failures
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="novum")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -88,7 +101,7 @@ def main(argv: list[str] | None = None) -> int:
     commands.add_parser("benches", help="the testbenches of every block")
     readback = commands.add_parser("readback", help="kit resistor and MIM terms against ngspice")
     readback.add_argument("--out", type=Path, default=Path("build") / "readback")
-    for name in ("views", "sizes", "phases", "predictions", "offset"):
+    for name in ("views", "sizes", "phases", "predictions", "offset", "kick"):
         command = commands.add_parser(name)
         command.add_argument("--pv", type=Path, required=True, help="PV cell description (TOML)")
         command.add_argument("--limits", type=Path, required=True, help="limits file with the corners")
@@ -101,6 +114,8 @@ def main(argv: list[str] | None = None) -> int:
             command.add_argument("--corner", default="tt")
             command.add_argument("--samples", type=int, default=40)
             command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
+        if name == "kick":
+            command.add_argument("--corners", nargs="+", default=list(focv_comparator.KICK_CORNERS))
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -120,6 +135,9 @@ def main(argv: list[str] | None = None) -> int:
             print_phases(design, corners, args.out)
         elif args.command == "offset":
             print_offset(design, config.corner(args.corner, args.limits), args.samples, args.jobs, args.out)
+        elif args.command == "kick":
+            return 0 if print_kicks(design, [config.corner(name, args.limits) for name in args.corners],
+                                    args.out) else 1
         elif args.command == "predictions":
             try:
                 lines, passed = predictions.report(*predictions.compare(design, args.out, args.figures))
