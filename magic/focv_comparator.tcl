@@ -180,6 +180,7 @@ novum::device GON nmos bottom {d EN g enb s VSS b VSS}
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt GOP {*}[dict get $values GOP] {*}[novum::style pmos top]
 novum::device GOP pmos top {d EN g enb s VDD b VDD}
 
+novum::guard M1 M2 VSS
 novum::route
 novum::ring VSS
 novum::ports {VDD CLK PD_EN INP INN NBIAS EN VSS} {}

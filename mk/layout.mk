@@ -52,3 +52,8 @@ layout-cases: $(LAYOUT_CASES:%=build/gds/%.gds)
 
 layout-cases-signoff: layout-cases build/layout_cases/layout_cases.toml
 	signoff run build/layout_cases/layout_cases.toml --only drc,lvs,pex
+
+# the committed script of one cell straight into build/gds, for faults planted in magic/
+gds-from-committed-%: magic/%.tcl magic/novum.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s build/gds/$*.gds || { tail -n 20 build/gds/$*.log; exit 1; }

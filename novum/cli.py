@@ -35,7 +35,7 @@ def views(design: Design, out: Path) -> dict:
         for cell in [*top.subcells(), top]:
             write_cell(cell, schematics)
         if cells.has_layout(module):
-            write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, module.PROBES)
+            write_tcl(top, layouts / f"{top.name}.tcl", COMMAND, module.PROBES, pair=getattr(module, "PAIR", None))
     for module in cells.CELLS:
         module.testbenches(design, schematics)
     shutil.copyfile(ROOT / "xschem" / "xschemrc", schematics / "xschemrc")

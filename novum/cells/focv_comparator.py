@@ -26,6 +26,7 @@ BENCHES = ("tb_offset", "tb_kick")
 
 # input pair, enclosed by its own guard ring in the layout
 PAIR = ("M1", "M2")
+PAIR_GATES = ("INP", "INN")
 
 # offset budget (the comparator_offset row takes |mean| + 3 sigma against 12 mV)
 OFFSET_LIMIT = 12e-3
