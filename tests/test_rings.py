@@ -218,9 +218,9 @@ def test_command_line_exit_status(tmp_path):
 
 # declared pairs
 
-def test_blocks_without_a_pair_declare_none(capsys):
+def test_only_the_comparator_declares_a_pair(capsys):
     for name in cells.laid_out():
-        assert cells.pair_gates(name) == ()
+        assert cells.pair_gates(name) == (("INP", "INN") if name == "focv_comparator" else ())
     assert cli.main(["cells", "--pair", "focv_bias"]) == 0
     assert capsys.readouterr().out == "\n"
 
