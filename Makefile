@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m novum cells)
 LAYOUTS := $(shell $(PYTHON) -m novum cells --layout)
 BENCHES := $(shell $(PYTHON) -m novum benches)
 
-.PHONY: all views netlists gds test predictions signoff results clean commit-views
+.PHONY: all views netlists gds test predictions signoff kick-extracted results clean commit-views
 
 all: tables netlists gds ring-check spot-check
 
@@ -41,6 +41,13 @@ predictions: tables
 
 signoff: all
 	signoff run signoff/focv_asi.toml
+
+# the comparator's hold-node kicks at ss and ff on the RC-extracted focv_bias and focv_comparator
+# of the last signoff run; fails when a netlist is missing or a step is over its allocation
+EXTRACTED := build/signoff/focv_asi/netlists
+kick-extracted: tables mismatch
+	$(PYTHON) -m novum kick --pv $(PV) --limits $(LIMITS) --tables $(TABLE_DIR) --cells $(EXTRACTED) \
+		--out build/kick_extracted
 
 # the manual's results page, from the last signoff run; run it on the commit that was signed off
 RUN ?= ``signoff run signoff/focv_asi.toml`` on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with changes')

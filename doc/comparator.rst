@@ -132,8 +132,12 @@ Offset
 
 The testbench tb_offset holds focv_bias beside focv_comparator with CLK low and PD_EN high,
 so the comparator is in the hold phase past its blanking. INP is held at 0.8 V and INN is
-swept from 0.76 V to 0.84 V in 0.1 mV steps. The bench prints ``offset_mv``, the INN value
-at which EN falls through VDD/2 minus 0.8 V, in mV.
+swept from 0.76 V to 0.84 V in 1 mV steps, and then again in 0.1 mV steps from 2 mV below
+to 2 mV above the crossing of the first sweep. The bench prints ``offset_mv``, the INN value at
+which EN falls through VDD/2 in the second sweep, minus 0.8 V, in mV. The two sweeps take 122
+points in place of the 801 of one sweep in 0.1 mV steps; on the schematic cells at tt with
+seeds 1, 2 and 3 both forms gave the same figures (−0.05 mV, 1.95 mV and 1.15 mV), in 3.8 s to
+4.2 s against 6.0 s to 10.0 s a run.
 
 ``signoff run signoff/focv_asi.toml -j 2 --only rebuilt,lvs,drc,pex,spec`` on commit d8ec9a6,
 with the sign-off configuration of commit cd0060a, ran the row's 40 fixed-seed samples at tt
@@ -202,5 +206,34 @@ cells and exits non-zero when a step is over its allocation. On commit f07d5a3 i
 The clock edges leave no step that the bench resolves, because no phase signal reaches the
 first stage. The measurement itself is checked in tests/test_comparator.py with a 2 fF
 capacitor from EN onto the hold node, which must add C·VDD/(1 pF + 2 fF) at the decision,
-take it off at the rising edge and leave the falling edge alone. The kick was run on the
-schematic-level cells only, not on the extracted netlist.
+take it off at the rising edge and leave the falling edge alone.
+
+With ``--cells DIR`` the bench takes focv_bias.spice and focv_comparator.spice from DIR in
+place of the schematic cells, and fails when a netlist is missing, defines its cell more than
+once or not at all, or has other ports or another port order. ``make kick-extracted`` runs
+it on the RC-extracted netlists that ``signoff run`` leaves in build/signoff/focv_asi/netlists,
+and .ci/run calls it after the sign-off. On the netlists that ``signoff sim
+signoff/focv_asi.toml offset`` extracted on commit 9a57fef (the layout of both cells is the
+same on later commits up to the one that added the option) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, extracted
+     - falling edge (mV)
+     - decision (mV)
+     - rising edge (mV)
+     - hold (mV)
+   * - ss, −20 °C
+     - +0.000
+     - −0.282
+     - +0.002
+     - −0.282
+   * - ff, 70 °C
+     - +0.000
+     - −0.412
+     - +0.000
+     - −0.412
+
+Extraction adds 3 uV at the decision at ss and 4 uV at ff to the schematic figures, and
+2 uV at the rising edge at ss.

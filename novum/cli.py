@@ -80,9 +80,10 @@ def print_offset(design: Design, corner: config.Corner, samples: int, workers: i
     print(f"sized for sigma {design.figures[focv_sample_hold.NAME]['offset_sigma_mv']:.3f} mV")
 
 
-def print_kicks(design: Design, corners: list[config.Corner], folder: Path) -> bool:
+def print_kicks(design: Design, corners: list[config.Corner], folder: Path, netlists: Path | None) -> bool:
     """Hold-node steps of the comparator at each corner against their allocations."""
-    found = focv_comparator.run_kicks(design, corners, folder)
+    found = focv_comparator.run_kicks(design, corners, folder, netlists)
+    print("cells: " + (f"netlists in {netlists}" if netlists else "schematic"))
     print("| corner | falling edge (mV) | decision (mV) | rising edge (mV) | hold (mV) |")
     print("|---|---|---|---|---|")
     for name, steps in found.items():
@@ -117,6 +118,9 @@ def main(argv: list[str] | None = None) -> int:
             command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
         if name == "kick":
             command.add_argument("--corners", nargs="+", default=list(focv_comparator.KICK_CORNERS))
+            command.add_argument("--cells", type=Path, metavar="DIR",
+                                 help="netlists focv_bias.spice and focv_comparator.spice to use in place of "
+                                      "the schematic cells, such as the extracted ones of signoff run")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells" and args.pair:
@@ -141,7 +145,7 @@ def main(argv: list[str] | None = None) -> int:
             print_offset(design, config.corner(args.corner, args.limits), args.samples, args.jobs, args.out)
         elif args.command == "kick":
             return 0 if print_kicks(design, [config.corner(name, args.limits) for name in args.corners],
-                                    args.out) else 1
+                                    args.out, args.cells) else 1
         elif args.command == "predictions":
             try:
                 lines, passed = predictions.report(*predictions.compare(design, args.out, args.figures))

@@ -158,6 +158,56 @@ def test_missing_step_or_no_figures_fail():
         focv_comparator.check_kicks({"ss": {"fall": 0.1}})
 
 
+# netlists in place of the schematic cells (the extracted ones of signoff run)
+
+def write_cells(design, folder, comparator_text=None):
+    from novum.cells import focv_bias
+    folder.mkdir(exist_ok=True)
+    (folder / "focv_bias.spice").write_text(focv_bias.build(design).spice())
+    text = focv_comparator.build(design).spice() if comparator_text is None else comparator_text
+    (folder / "focv_comparator.spice").write_text(text)
+    return folder
+
+
+def test_kick_deck_takes_the_given_netlists(asi_result, tmp_path):
+    folder = write_cells(asi_result, tmp_path / "cells")
+    marked = "* extracted stand-in\n" + (folder / "focv_comparator.spice").read_text()
+    (folder / "focv_comparator.spice").write_text(marked)
+    deck = focv_comparator.kick_deck(asi_result, CORNERS["ss"], folder)
+    assert "* extracted stand-in" in deck
+    assert deck.replace("* extracted stand-in\n", "") == focv_comparator.kick_deck(asi_result, CORNERS["ss"])
+
+
+def test_kick_deck_without_a_netlist_fails(asi_result, tmp_path):
+    folder = write_cells(asi_result, tmp_path / "cells")
+    (folder / "focv_comparator.spice").unlink()
+    with pytest.raises(focv_comparator.KickError, match="no netlist of focv_comparator"):
+        focv_comparator.kick_deck(asi_result, CORNERS["ss"], folder)
+
+
+def swap_ports(text, first, second):
+    head = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    names = head.split()
+    i, j = names.index(first), names.index(second)
+    names[i], names[j] = names[j], names[i]
+    return text.replace(head, " ".join(names))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: swap_ports(text, "INP", "INN"),
+    lambda text: swap_ports(text, "INN", "INP").replace(" EN VSS", " VSS"),
+    lambda text: text + "\n" + text,
+    lambda text: text.replace(".subckt focv_comparator", ".subckt focv_other"),
+    lambda text: text.replace(".ends", "* .ends"),
+    lambda text: "",
+])
+def test_kick_deck_with_a_wrong_netlist_fails(asi_result, tmp_path, edit):
+    text = edit(focv_comparator.build(asi_result).spice())
+    folder = write_cells(asi_result, tmp_path / "cells", text)
+    with pytest.raises(focv_comparator.KickError):
+        focv_comparator.kick_deck(asi_result, CORNERS["ss"], folder)
+
+
 # simulations
 
 @pytest.mark.slow

@@ -214,7 +214,12 @@ def build(design: Design) -> Cell:
 
 OFFSET_INPUT = 0.8
 OFFSET_SPAN = 0.04
+# a coarse sweep over the whole span finds the trip within one coarse step, and a fine sweep of
+# two coarse steps each side reads it, 122 points in place of the 801 of one fine sweep; each
+# dc leaves a new plot, so half is set again for the second
+OFFSET_COARSE = 1e-3
 OFFSET_STEP = 0.1e-3
+OFFSET_WINDOW = 2 * OFFSET_COARSE
 
 
 def offset_code() -> str:
@@ -222,7 +227,12 @@ def offset_code() -> str:
     return f"""* input offset of focv_comparator, biased by focv_bias
 .control
 set num_threads=1
-dc VINN {OFFSET_INPUT - OFFSET_SPAN:g} {OFFSET_INPUT + OFFSET_SPAN:g} {OFFSET_STEP:g}
+dc VINN {OFFSET_INPUT - OFFSET_SPAN:g} {OFFSET_INPUT + OFFSET_SPAN:g} {OFFSET_COARSE:g}
+let half = 0.5 * v(VDD)[0]
+meas dc coarse find v(INN) when v(EN)=$&half fall=1
+let lo = coarse - {OFFSET_WINDOW:g}
+let hi = coarse + {OFFSET_WINDOW:g}
+dc VINN $&lo $&hi {OFFSET_STEP:g}
 let half = 0.5 * v(VDD)[0]
 meas dc trip find v(INN) when v(EN)=$&half fall=1
 let offset_mv = (trip - {OFFSET_INPUT:g}) * 1000
@@ -337,15 +347,37 @@ class KickError(RuntimeError):
     pass
 
 
-def kick_deck(design: Design, corner: Corner) -> str:
+def subcircuit_text(cell: Cell, folder: Path) -> str:
+    """The netlist FOLDER/NAME.spice of CELL, which must define the cell with the same ports in order."""
+    path = Path(folder) / f"{cell.name}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KickError(f"no netlist of {cell.name}: {error}") from error
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    defined = [head for head in heads if len(head) > 1 and head[1] == cell.name]
+    if len(defined) != 1:
+        raise KickError(f"{path} defines {cell.name} {len(defined)} times, expected once")
+    if defined[0][2:] != cell.ports:
+        raise KickError(f"{path}: ports {' '.join(defined[0][2:])}, expected {' '.join(cell.ports)}")
+    if not any(line.lower().startswith(".ends") for line in text.splitlines()):
+        raise KickError(f"{path}: no .ends")
+    return text
+
+
+def kick_deck(design: Design, corner: Corner, netlists: Path | None = None) -> str:
+    """The kick bench at CORNER, on the schematic cells or on the netlists in NETLISTS (extracted ones)."""
     bias_cell, comparator = bias.build(design), build(design)
+    if netlists is None:
+        texts = [bias_cell.spice(), comparator.spice()]
+    else:
+        texts = [subcircuit_text(bias_cell, netlists), subcircuit_text(comparator, netlists)]
     clock = benches.clock_source().properties["value"].replace("{vdd}", f"{corner.vdd:g}")
     return "\n".join([
         f"* focv_comparator kicks at {corner.name}",
         *kit.model_lines(corner.process, corner.res, corner.cap),
         f".temp {corner.temp:g}",
-        bias_cell.spice(),
-        comparator.spice(),
+        *texts,
         f"vdd VDD 0 {corner.vdd:g}",
         f"vpd PD_EN 0 {corner.vdd:g}",
         f"vclk CLK 0 {clock}",
@@ -391,9 +423,10 @@ def check_kicks(found: dict[str, dict[str, float]]) -> tuple[list[str], dict[str
     return failures, worst
 
 
-def run_kicks(design: Design, corners: list[Corner], folder: Path) -> dict[str, dict[str, float]]:
+def run_kicks(design: Design, corners: list[Corner], folder: Path,
+              netlists: Path | None = None) -> dict[str, dict[str, float]]:
     found = {}
     for corner in corners:
-        output = kit.ngspice(kick_deck(design, corner), Path(folder) / corner.name, "kick")
+        output = kit.ngspice(kick_deck(design, corner, netlists), Path(folder) / corner.name, "kick")
         found[corner.name] = read_kicks(output, corner.vdd)
     return found
