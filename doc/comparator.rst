@@ -139,9 +139,8 @@ points in place of the 801 of one sweep in 0.1 mV steps; on the schematic cells 
 seeds 1, 2 and 3 both forms gave the same figures (−0.05 mV, 1.95 mV and 1.15 mV), in 3.8 s to
 4.2 s against 6.0 s to 10.0 s a run.
 
-``signoff run signoff/focv_asi.toml -j 2 --only rebuilt,lvs,drc,pex,spec`` on commit d8ec9a6,
-with the sign-off configuration of commit cd0060a, ran the row's 40 fixed-seed samples at tt
-on the RC-extracted focv_comparator and focv_bias.
+The row's 40 fixed-seed samples at tt on the RC-extracted focv_comparator and focv_bias, from
+``signoff run signoff/focv_asi.toml`` in ``.ci/run`` on a fresh clone of commit 7692dcf:
 
 .. list-table::
    :header-rows: 1
@@ -149,14 +148,20 @@ on the RC-extracted focv_comparator and focv_bias.
    * - figure
      - extracted, tt, 40 samples
    * - mean
-     - −0.34 mV
+     - −0.37 mV
    * - σ
-     - 2.38 mV
+     - 2.70 mV
    * - \|µ\| + 3σ
-     - 7.47 mV (limit 12 mV)
+     - 8.47 mV (limit 12 mV)
 
-The sizing predicts a σ of 2.28 mV. The 40 schematic samples were not run on this revision
-of the cell.
+The same row gave 7.47 mV (mean −0.34 mV, σ 2.38 mV) on commit d8ec9a6, before commit
+0c09dfc drew the guard ring around the pair. A changed layout gives another extracted netlist,
+on which the same seeds need not draw the same mismatch (equal seeds on the schematic and the
+extracted netlist gave unrelated offsets, doc/offset_study.rst); the two figures differ by
+about what 40 samples allow.
+The sizing predicts a σ of 2.28 mV. Over 300 samples the extracted cells give σ 2.45 mV and
+|µ| + 3σ 7.48 mV, and the schematic cells σ 2.23 mV and 6.79 mV; the runs and their reading
+are in doc/offset_study.rst.
 
 Kicks
 -----
@@ -212,9 +217,8 @@ With ``--cells DIR`` the bench takes focv_bias.spice and focv_comparator.spice f
 place of the schematic cells, and fails when a netlist is missing, defines its cell more than
 once or not at all, or has other ports or another port order. ``make kick-extracted`` runs
 it on the RC-extracted netlists that ``signoff run`` leaves in build/signoff/focv_asi/netlists,
-and .ci/run calls it after the sign-off. On the netlists that ``signoff sim
-signoff/focv_asi.toml offset`` extracted on commit 9a57fef (the layout of both cells is the
-same on later commits up to the one that added the option) it gave:
+and .ci/run calls it after the sign-off. In ``.ci/run`` on a fresh clone of commit 7692dcf it
+gave:
 
 .. list-table::
    :header-rows: 1
