@@ -15,13 +15,16 @@ on the PATH, and from the repository root run:
     make test   # the test suite; builds the tables it needs, and installs the package with pytest if pytest is missing
 
 `make test` needs no `make` before it. `.ci/run` installs the Debian packages make, tcl
-and patch where they are missing and the package with pip, runs both commands, and then
-signs off with `signoff run signoff/focv_asi.toml`.
+and patch where they are missing and the package with pip, runs both commands, signs off
+with `signoff run signoff/focv_asi.toml`, and then runs the comparator's kick bench on the
+extracted cells that the sign-off wrote (`make kick-extracted`).
 
 The package's own commands take the PV cell and the limits file as arguments, for example
 `python3 -m novum sizes --pv pv/asi.toml --limits signoff/focv_asi.limits.toml`, which
 prints every size with the figures that set it. `phases` prints the phase-order margins,
-`predictions` compares the sizing's figures with ngspice, and `readback` compares the kit's
+`predictions` compares the sizing's figures with ngspice, `offset` runs the buffer's offset
+over fixed seeds, `kick` runs the comparator's hold-node kicks at ss and ff (on the schematic
+cells, or with `--cells DIR` on the netlists in DIR), and `readback` compares the kit's
 resistor and MIM values with ngspice at each resistor and capacitor level.
 
 ## Tools
