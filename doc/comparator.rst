@@ -137,7 +137,9 @@ to 2 mV above the crossing of the first sweep. The bench prints ``offset_mv``, t
 which EN falls through VDD/2 in the second sweep, minus 0.8 V, in mV. The two sweeps take 122
 points in place of the 801 of one sweep in 0.1 mV steps; on the schematic cells at tt with
 seeds 1, 2 and 3 both forms gave the same figures (−0.05 mV, 1.95 mV and 1.15 mV), in 3.8 s to
-4.2 s against 6.0 s to 10.0 s a run.
+4.2 s against 6.0 s to 10.0 s a run. On the extracted cells the row's 40 samples in two sweeps (commit 7692dcf,
+below) gave the same |µ| + 3σ, 8.4713 mV, as samples 1 to 40 of the one-sweep run of
+doc/offset_study.rst on commit 9a57fef, whose cells are the same.
 
 The row's 40 fixed-seed samples at tt on the RC-extracted focv_comparator and focv_bias, from
 ``signoff run signoff/focv_asi.toml`` in ``.ci/run`` on a fresh clone of commit 7692dcf:
