@@ -130,16 +130,16 @@ tables at VSB = 0. ``python3 -m novum sizes`` prints these figures under focv_co
 Offset
 ------
 
-The testbench tb_offset holds focv_bias beside focv_comparator with CLK low and PD_EN high,
-so the comparator is in the hold phase past its blanking. INP is held at 0.8 V and INN is
-swept from 0.76 V to 0.84 V in 1 mV steps, and then again in 0.1 mV steps from 2 mV below
-to 2 mV above the crossing of the first sweep. The bench prints ``offset_mv``, the INN value at
-which EN falls through VDD/2 in the second sweep, minus 0.8 V, in mV. The two sweeps take 122
-points in place of the 801 of one sweep in 0.1 mV steps; on the schematic cells at tt with
-seeds 1, 2 and 3 both forms gave the same figures (−0.05 mV, 1.95 mV and 1.15 mV), in 3.8 s to
-4.2 s against 6.0 s to 10.0 s a run. On the extracted cells the row's 40 samples in two sweeps (commit 7692dcf,
-below) gave the same |µ| + 3σ, 8.4713 mV, as samples 1 to 40 of the one-sweep run of
-doc/offset_study.rst on commit 9a57fef, whose cells are the same.
+The testbench tb_offset holds focv_bias beside focv_comparator with CLK low and PD_EN high, so
+the comparator is in the hold phase past its blanking. INP is held at 0.8 V and INN is swept
+from 0.76 V to 0.84 V in 1 mV steps, and then again in 0.1 mV steps from 2 mV below to 2 mV
+above the crossing of the first sweep. The bench prints ``offset_mv``, the INN value at which
+EN falls through VDD/2 in the second sweep, minus 0.8 V, in mV. The two sweeps take 122 points
+in place of the 801 of one sweep in 0.1 mV steps; on the schematic cells at tt with seeds 1, 2
+and 3 both forms gave the same figures (−0.05 mV, 1.95 mV and 1.15 mV), in 3.8 s to 4.2 s
+against 6.0 s to 10.0 s a run. On the extracted cells the row's 40 samples in two sweeps
+(commit 7692dcf, below) gave the same |µ| + 3σ, 8.4713 mV, as samples 1 to 40 of the one-sweep
+run in Comparator offset over 300 samples, on commit 9a57fef, whose cells are the same.
 
 The row's 40 fixed-seed samples at tt on the RC-extracted focv_comparator and focv_bias, from
 ``signoff run signoff/focv_asi.toml`` in ``.ci/run`` on a fresh clone of commit 7692dcf:
@@ -156,14 +156,14 @@ The row's 40 fixed-seed samples at tt on the RC-extracted focv_comparator and fo
    * - \|µ\| + 3σ
      - 8.47 mV (limit 12 mV)
 
-The same row gave 7.47 mV (mean −0.34 mV, σ 2.38 mV) on commit d8ec9a6, before commit
-0c09dfc drew the guard ring around the pair. A changed layout gives another extracted netlist,
-on which the same seeds need not draw the same mismatch (equal seeds on the schematic and the
-extracted netlist gave unrelated offsets, doc/offset_study.rst); the two figures differ by
-about what 40 samples allow.
-The sizing predicts a σ of 2.28 mV. Over 300 samples the extracted cells give σ 2.45 mV and
-|µ| + 3σ 7.48 mV, and the schematic cells σ 2.23 mV and 6.79 mV; the runs and their reading
-are in doc/offset_study.rst.
+The same row gave 7.47 mV (mean −0.34 mV, σ 2.38 mV) on commit d8ec9a6, before commit 0c09dfc
+drew the guard ring around the pair. A changed layout gives another extracted netlist, on which
+the same seeds need not draw the same mismatch (equal seeds on the schematic and the extracted
+netlist gave unrelated offsets, Comparator offset over 300 samples, section Reading); the two
+figures differ by about what 40 samples allow. The sizing predicts a σ of 2.28 mV. Over 300
+samples the extracted cells give σ 2.45 mV and |µ| + 3σ 7.48 mV, and the schematic cells σ 2.23
+mV and 6.79 mV; the runs and their reading are in the chapter Comparator offset over 300
+samples.
 
 Kicks
 -----

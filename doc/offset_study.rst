@@ -25,7 +25,8 @@ Both ran tb_offset at tt, 1.2 V and 27 °C with the kit's mismatch models, sampl
 ``.option seed=N`` for N from 1 to 300. The layout and the schematic of both cells are the
 same on the two commits; 7692dcf reads the trip point in two sweeps (1 mV steps, then
 0.1 mV steps over 4 mV around the first crossing) where 9a57fef made one sweep in 0.1 mV
-steps, and the two gave the same figures at seeds 1, 2 and 3 (doc/comparator.rst, Offset).
+steps, and the two gave the same figures at seeds 1, 2 and 3 (Comparator, section
+Offset).
 
 |µ| + 3σ below is the row's figure as ``signoff sim`` printed it. The mean, σ (with n − 1),
 the parts and the counts come from the ``offset_mv`` that each run printed, read with
@@ -72,7 +73,7 @@ Reading
 
 - Every one of the 300 samples in both runs lies inside ±12 mV, and |µ| + 3σ keeps 4.5 mV
   (extracted) and 5.2 mV (schematic) of margin to the limit.
-- The sizing predicts σ = 2.28 mV for pair and mirror together (doc/comparator.rst,
+- The sizing predicts σ = 2.28 mV for pair and mirror together (Comparator, section
   Sizing). The prediction lies inside the schematic interval and at the lower end of the
   extracted one.
 - The extracted σ is 10 % above the schematic one. The ratio of the variances, 1.21, is
