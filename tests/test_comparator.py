@@ -181,7 +181,7 @@ def test_kick_deck_takes_the_given_netlists(asi_result, tmp_path):
 def test_kick_deck_without_a_netlist_fails(asi_result, tmp_path):
     folder = write_cells(asi_result, tmp_path / "cells")
     (folder / "focv_comparator.spice").unlink()
-    with pytest.raises(focv_comparator.KickError, match="no netlist of focv_comparator"):
+    with pytest.raises(focv_comparator.KickError, match="no netlist of focv_comparator that can be read"):
         focv_comparator.kick_deck(asi_result, CORNERS["ss"], folder)
 
 

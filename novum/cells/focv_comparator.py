@@ -352,16 +352,13 @@ def subcircuit_text(cell: Cell, folder: Path) -> str:
     path = Path(folder) / f"{cell.name}.spice"
     try:
         text = path.read_text()
-    except OSError as error:
-        raise KickError(f"no netlist of {cell.name}: {error}") from error
-    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
-    defined = [head for head in heads if len(head) > 1 and head[1] == cell.name]
-    if len(defined) != 1:
-        raise KickError(f"{path} defines {cell.name} {len(defined)} times, expected once")
-    if defined[0][2:] != cell.ports:
-        raise KickError(f"{path}: ports {' '.join(defined[0][2:])}, expected {' '.join(cell.ports)}")
-    if not any(line.lower().startswith(".ends") for line in text.splitlines()):
-        raise KickError(f"{path}: no .ends")
+        circuits = spice.parse_netlist(text).subcircuits
+    except (OSError, ValueError) as error:
+        raise KickError(f"no netlist of {cell.name} that can be read: {error}") from error
+    if cell.name not in circuits:
+        raise KickError(f"{path} does not define {cell.name}")
+    if circuits[cell.name].ports != cell.ports:
+        raise KickError(f"{path}: ports {' '.join(circuits[cell.name].ports)}, expected {' '.join(cell.ports)}")
     return text
 
 
