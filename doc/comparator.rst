@@ -24,7 +24,9 @@ Ports
      - sample when high, hold when low
    * - PD_EN
      - input
-     - high cuts the second stage during the sample phase; low keeps it on
+     - high cuts the second stage during the sample phase; low keeps it on, and at ff,
+       70 °C EN then toggles repeatedly as INN rises through the upper trip (section One
+       decision per crossing)
    * - INP
      - input
      - VSAH, on the hold capacitor
@@ -270,6 +272,13 @@ every hold EN goes high only once INN is 0.93 mV (at tt) below INP, and once hig
 when INN passes 0.93 mV above INP. The offset bench sweeps INN up with EN high and reads the
 second trip, so the offset row holds half the hysteresis, which the sizing keeps inside the
 1 mV systematic part of the offset budget.
+
+This holds with PD_EN high. With PD_EN low, or with CLK stopped low, the second stage stays
+on. At ff, 70 °C a high decision then does not fall once as INN rises through the upper
+trip, and EN toggles repeatedly within a hold, on the RC-extracted cells as well. One
+decision per crossing fails there. With PD_EN high this needs INN to rise through the whole
+hysteresis within one hold. The rows enable_edges_up and enable_edges_down are run with
+PD_EN high.
 
 On the RC-extracted cells both rows gave one edge each way at tt, ss and ff, in the
 sign-off run on commit cc76ebf, whose bench is that of commit f5ba8cb, with the ramp centred

@@ -344,3 +344,9 @@ not built yet.
        on the schematic cells at tt. On the extracted cells the fault gave +3.10 mV at ff (sign-off run on commit
        36cd5bb), so it is not caught and stays in signoff/pending; the sweep gave +0.77 mV at
        the sized 0.983 pF and +1.79 mV at a tenth with the drawn capacitor's parasitics.
+   * - R26
+     - EN toggles within a hold with PD_EN low
+     - medium
+     - ff, 70 C, RC-extracted cells: 10 EN rises in one hold, 1 with PD_EN high
+     - documented, circuit unchanged
+     - :doc:`comparator`, section One decision per crossing; no bench
